@@ -1,0 +1,79 @@
+"""One cell from stick text to signed-off layout: GDS, .mag, LEF, DRC, extraction, LVS."""
+from __future__ import annotations
+
+import shutil
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import layout, lvs, magic, netlist, stick, tile
+from .kit import UgfabError
+from .tech import CELLS, ROOT, template
+
+BUILD = ROOT / "build"
+
+
+def stick_path(cell: str) -> Path:
+    p = CELLS / f"{cell}.stk"
+    if not p.exists():
+        known = ", ".join(sorted(q.stem for q in CELLS.glob("*.stk")))
+        raise UgfabError(f"cell '{cell}': unknown, known cells: {known}")
+    return p
+
+
+def all_cells() -> list[str]:
+    return sorted(p.stem for p in CELLS.glob("*.stk"))
+
+
+def ports(st: stick.Stick) -> list[magic.PortSpec]:
+    T = template()
+    P = magic.PortSpec
+    out = [P(p.name, p.direction, "signal") for p in st.pins]
+    out += [P(T["rails"]["ground"], "inout", "ground", True), P(T["rails"]["power"], "inout", "power", True)]
+    if st.kind == "core":
+        out += [P("VPB", "inout", "power"), P("VNB", "inout", "ground")]
+    return out
+
+
+def geometry(cell_or_path) -> stick.Geometry:
+    path = Path(cell_or_path) if str(cell_or_path).endswith(".stk") else stick_path(cell_or_path)
+    return stick.compile_stick(stick.parse(path))
+
+
+def gds_cells(names: list[str]) -> dict:
+    return {n: layout.to_cell(geometry(n)) for n in names}
+
+
+@dataclass
+class CellBuild:
+    name: str
+    dir: Path
+    gds: Path
+    mag: Path
+    lef: Path
+    geometry: stick.Geometry
+    drc: dict = field(default_factory=dict)   # layout name -> list of DrcBox
+    lvs: lvs.LvsResult | None = None
+    lvs_spice: Path | None = None
+    pex_spice: Path | None = None
+
+
+def build(stk: Path, outdir: Path | None = None, signoff: bool = True) -> CellBuild:
+    """Compile a stick file; no output is left behind when the stick is malformed."""
+    g = stick.compile_stick(stick.parse(stk))
+    st = g.stick
+    d = (outdir or BUILD / st.name).resolve()
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    gds = d / f"{st.name}.gds"
+    layout.write_gds([layout.to_cell(g)], gds)
+    mag, lef = magic.save_mag_and_lef(gds, st.name, d, ports(st),
+                                      "CORE WELLTAP" if st.kind == "tap" else "CORE",
+                                      template()["site"]["name"])
+    b = CellBuild(st.name, d, gds, mag, lef, g)
+    if signoff:
+        b.lvs_spice = magic.extract(gds, st.name, d, "lvs")
+        b.pex_spice = magic.extract(gds, st.name, d, "pex")
+        sch = netlist.write(d / "schematic.spice", netlist.spice([st.name]))
+        b.lvs = lvs.lvs(b.lvs_spice, sch, st.name, d)
+    return b

@@ -1,0 +1,24 @@
+"""GDS layer/datatype pairs of sky130A (libs.tech/klayout/tech/sky130A.lyp), by the kit's names."""
+
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON1 = (66, 44)
+NPC = (95, 20)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+HVTP = (78, 44)
+AREAID_SC = (81, 4)
+PR_BOUNDARY = (235, 4)
+
+# pin shapes (datatype 16) and their text labels (datatype 5)
+PIN = {"li1": (67, 16), "met1": (68, 16), "nwell": (64, 16), "pwell": (122, 16)}
+LABEL = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
+DRAWN = {"li1": LI1, "met1": MET1, "poly": POLY}
+
+# the layers a copy check compares (issue 2, check 5)
+XOR_LAYERS = {"diff": DIFF, "tap": TAP, "poly": POLY, "li1": LI1, "met1": MET1}
