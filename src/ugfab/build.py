@@ -61,6 +61,7 @@ def build(stk: Path, outdir: Path | None = None, signoff: bool = True) -> CellBu
     """Compile a stick file; no output is left behind when the stick is malformed."""
     g = stick.compile_stick(stick.parse(stk))
     st = g.stick
+    schematic = netlist.spice([st.name]) if signoff else ""  # fails before any output is written
     d = (outdir or BUILD / st.name).resolve()
     if d.exists():
         shutil.rmtree(d)
@@ -74,6 +75,6 @@ def build(stk: Path, outdir: Path | None = None, signoff: bool = True) -> CellBu
     if signoff:
         b.lvs_spice = magic.extract(gds, st.name, d, "lvs")
         b.pex_spice = magic.extract(gds, st.name, d, "pex")
-        sch = netlist.write(d / "schematic.spice", netlist.spice([st.name]))
+        sch = netlist.write(d / "schematic.spice", schematic)
         b.lvs = lvs.lvs(b.lvs_spice, sch, st.name, d)
     return b

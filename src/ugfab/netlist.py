@@ -14,6 +14,8 @@ from pathlib import Path
 
 import hdl21 as h
 
+from .kit import UgfabError
+
 
 @h.paramclass
 class MosParams:
@@ -65,9 +67,16 @@ class tap:
 CELLS = {"tgmux2": tgmux2, "tap": tap}
 
 
+def module(name: str):
+    try:
+        return CELLS[name]
+    except KeyError:
+        raise UgfabError(f"cell {name}: no hdl21 schematic in ugfab.netlist (known: {', '.join(CELLS)})") from None
+
+
 def spice(names: list[str] | None = None) -> str:
     """SPICE of the named cells (all by default), netlisted in one call."""
-    mods = [CELLS[n] for n in (names or CELLS)]
+    mods = [module(n) for n in (names or CELLS)]
     buf = io.StringIO()
     h.netlist(mods, buf, fmt="spice")
     return _plain(buf.getvalue())
@@ -93,7 +102,7 @@ def cdl(names: list[str] | None = None) -> str:
     """
     out, dirs = [], {}
     for n in names or CELLS:
-        mod = CELLS[n]
+        mod = module(n)
         dirs[n] = {name: sig.direction.name for name, sig in mod.ports.items()}
     for line in spice(names).splitlines():
         out.append(line)

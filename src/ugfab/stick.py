@@ -274,17 +274,31 @@ class Geometry:
         x0, y0, x1, y1 = rect
         self.shapes.setdefault(layer, []).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def nearest_source(self, x_um: float, y_um: float) -> tuple[int, int]:
-        """The stick line and column closest to a point of the layout (for DRC reports)."""
+    def nearest_source(self, x_um: float, y_um: float, plane: str | None = None) -> tuple[int, int]:
+        """The stick line and column closest to a point of the layout (for DRC reports),
+        looking first in the plane the violated rule belongs to."""
         t = template()
         col = nm(t["stick"]["column"])
         ys = [nm(v) for v in t["stick"]["rows"].values()]
         best = None
-        for (plane, i, r), lc in self.origin.items():
+        for (pl, i, r), lc in self.origin.items():
+            if plane and pl != plane and any(k[0] == plane for k in self.origin):
+                continue
             d = (i * col - x_um * 1000) ** 2 + (ys[r] - y_um * 1000) ** 2
             if best is None or d < best[0]:
                 best = (d, lc)
         return best[1] if best else (0, 0)
+
+
+# which stick plane a kit rule ID speaks of
+RULE_PLANE = (("li.", "li1"), ("licon.", "li1"), ("met1.", "met1"), ("mcon.", "met1"),
+              ("poly.", "poly"), ("diff/tap.", "diff"), ("nsd.", "diff"), ("psd.", "diff"))
+
+
+def plane_of_rule(why: str) -> str | None:
+    m = re.search(r"\(([^()]+)\)\s*$", why)
+    rid = m[1] if m else ""
+    return next((pl for pre, pl in RULE_PLANE if rid.startswith(pre)), None)
 
 
 def compile_stick(st: Stick) -> Geometry:

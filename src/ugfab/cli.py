@@ -1,0 +1,103 @@
+"""ugfab command line. Errors are one line; exit 1 for a failed check or bad request,
+2 for a malformed stick file, 3 when the kit is missing."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import kit
+from .kit import NoKit, UgfabError
+
+
+def _stick(args) -> int:
+    from . import build, layout, signoff
+    b = build.build(Path(args.file), Path(args.out) if args.out else None)
+    st = b.geometry.stick
+    area = st.width * st.height / 1e6
+    print(f"{st.name}: {st.sites} sites, {st.width / 1000:g} x {st.height / 1000:g} um = {area:.4f} um2 -> {b.dir}")
+    rows = signoff.context_rows(st.name)
+    cells = build.gds_cells(sorted({c for r in rows for c in r} - {st.name}))
+    cells[st.name] = layout.to_cell(b.geometry)
+    geoms = {n: (b.geometry if n == st.name else build.geometry(n)) for n in cells}
+    ctx = "|".join(rows[0])
+    res = signoff.drc_array(f"{st.name}_ctx", rows, b.dir, with_klayout=not args.no_klayout, cells=cells)
+    bad = 0
+    print(f"  magic drc(full) {ctx}: {len(res.magic)} boxes")
+    seen = set()
+    for box in res.magic:
+        where = signoff.locate(box, rows, geoms)
+        loc = f"{where[0]}:{where[1]}:{where[2]}" if where else str(st.path)
+        msg = f"    {loc}: cell {where[3] if where else st.name}: {box.why}"
+        if msg not in seen:
+            seen.add(msg)
+            print(msg)
+    bad += len(res.magic)
+    if res.klayout is not None:
+        print(f"  klayout sky130A_mr.drc {ctx}: {res.klayout.count} errors ({res.klayout.categories} rules ran)")
+        for rule, n in sorted(res.klayout.by_rule.items()):
+            print(f"    {rule}: {n}")
+        bad += res.klayout.count
+    print(f"  netgen lvs: {b.lvs.why}")
+    bad += 0 if b.lvs.ok else 1
+    return 1 if bad else 0
+
+
+def _char(args) -> int:
+    from . import build, char, corners
+    corner_list = [c.name for c in corners.parse_list(args.corners)]
+    build.stick_path(args.cell)
+    out = Path(args.out) if args.out else build.BUILD / args.cell / "liberty"
+    for p in char.characterise(args.cell, corner_list, out, jobs=args.jobs):
+        print(p)
+    return 0
+
+
+def _views(args) -> int:
+    from . import views
+    for cell in args.cells or views.default_cells():
+        for p in views.write_views(cell, jobs=args.jobs):
+            print(p)
+    return 0
+
+
+def _all(args) -> int:
+    from . import summary
+    return summary.main(jobs=args.jobs)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="ugfab", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("stick", help="stick file -> GDS and .mag, Magic DRC, netgen LVS")
+    p.add_argument("file")
+    p.add_argument("-o", "--out", help="output folder (default build/<cell>)")
+    p.add_argument("--no-klayout", action="store_true", help="Magic DRC only (quicker)")
+    p.set_defaults(func=_stick)
+    p = sub.add_parser("char", help="characterise a cell: Liberty per corner")
+    p.add_argument("cell")
+    p.add_argument("--corners", required=True, help="comma-separated kit corner names, e.g. ss_n40C_1v60")
+    p.add_argument("-o", "--out")
+    p.add_argument("-j", "--jobs", type=int, default=2)
+    p.set_defaults(func=_char)
+    p = sub.add_parser("views", help="regenerate the committed views under views/<cell>/")
+    p.add_argument("cells", nargs="*")
+    p.add_argument("-j", "--jobs", type=int, default=2)
+    p.set_defaults(func=_views)
+    p = sub.add_parser("all", help="every cell through layout, sign-off and views, with a summary")
+    p.add_argument("-j", "--jobs", type=int, default=2)
+    p.set_defaults(func=_all)
+    args = ap.parse_args(argv)
+    try:
+        kit.pdk_root()
+        return args.func(args)
+    except NoKit as e:
+        print(str(e), file=sys.stderr)
+        return 3
+    except UgfabError as e:
+        print(f"ugfab: {e}", file=sys.stderr)
+        return getattr(e, "exit_code", 1)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,368 @@
+"""Our cells in a digital flow: OpenSTA on their Liberty, and a small block placed and
+routed by OpenROAD (ORFS, sky130hd) whose merged GDS is signed off like a cell.
+
+The flow's own `make lvs` cannot read the kit CDL's resistors, so the block's LVS is
+Magic's extraction of 6_final.gds against a netlist written from the routed database,
+through netgen, with the verdict of ugfab.lvs.
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import build, corners, kdrc, kit, lvs, magic, netlist
+from .kit import UgfabError
+from .tech import ROOT, template
+
+FLOW_DIR = ROOT / "flow"
+VIEWS = ROOT / "views"
+PLATFORM = "sky130hd"
+# OpenSTA exits 0 on an unknown cell (198, black box) or an unknown pin (201, left
+# unconnected); either means the timing read is not of the netlist that was written.
+STA_WARNINGS = ("Warning 198", "Warning 201")
+CORES = 2
+
+
+def _run(cmd: list[str], cwd: Path, log: Path, env: dict | None = None) -> subprocess.CompletedProcess:
+    cwd.mkdir(parents=True, exist_ok=True)
+    proc = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env={**os.environ, **(env or {})})
+    log.write_text(proc.stdout + proc.stderr)
+    return proc
+
+
+# --------------------------------------------------------------------------- Liberty
+
+def liberty(cell: str, corner: str) -> Path:
+    return VIEWS / cell / f"{cell}__{corner}.lib"
+
+
+def kit_liberty_for(corner: str) -> Path:
+    """The kit's Liberty nearest a corner: same process and supply, closest temperature.
+    The kit has no ss_125C_1v60; its ss_100C_1v60 stands in for the kit cells there."""
+    want = corners.parse(corner)
+    best = None
+    for p in (kit.hd_dir() / "lib").glob("sky130_fd_sc_hd__*.lib"):
+        name = p.stem.removeprefix("sky130_fd_sc_hd__")
+        try:
+            c = corners.parse(name)
+        except UgfabError:
+            continue  # *_ccsnoise and the like
+        if c.process == want.process and math.isclose(c.vdd, want.vdd):
+            d = abs(c.temp - want.temp)
+            if best is None or d < best[0]:
+                best = (d, p)
+    if best is None:
+        raise UgfabError(f"corner '{corner}': the kit has no Liberty at {want.process} {want.vdd:.2f} V")
+    return best[1]
+
+
+# --------------------------------------------------------------------------- OpenSTA
+
+@dataclass
+class StaResult:
+    ok: bool
+    why: str
+    warnings: list[str]
+    arrivals: dict[str, tuple[float, float]]   # pin -> (max rise, max fall), ns
+    log: Path
+
+
+def sta(verilog: Path, top: str, libs: list[Path], workdir: Path, through: list[str],
+        sdc: Path = FLOW_DIR / "block.sdc", name: str = "sta") -> StaResult:
+    """Time a netlist; ok when sta ran, warned of no unknown cell or pin, and every pin
+    in `through` has a finite arrival."""
+    workdir = workdir.resolve()
+    log = workdir / f"{name}.log"
+    env = {"UGFAB_LIBS": " ".join(str(Path(p).resolve()) for p in libs),
+           "UGFAB_VERILOG": str(Path(verilog).resolve()), "UGFAB_TOP": top,
+           "UGFAB_SDC": str(Path(sdc).resolve()), "UGFAB_THROUGH": " ".join(through)}
+    proc = _run([kit.tool("sta"), "-no_init", "-exit", str(FLOW_DIR / "sta.tcl")], workdir, log, env)
+    text = log.read_text()
+    warnings = [ln.strip() for ln in text.splitlines() if ln.strip().startswith(STA_WARNINGS)]
+    arrivals = {}
+    for ln in text.splitlines():
+        if ln.startswith("UGFAB_ARRIVAL "):
+            _, pin, rise, fall = ln.split()
+            arrivals[pin] = (_num(rise), _num(fall))
+    if proc.returncode != 0:
+        why = next((ln for ln in text.splitlines() if ln.startswith("Error")), f"exit {proc.returncode}")
+        return StaResult(False, f"sta: {why}", warnings, arrivals, log)
+    if warnings:
+        return StaResult(False, warnings[0], warnings, arrivals, log)
+    for pin in through:
+        if pin not in arrivals or not all(math.isfinite(t) for t in arrivals[pin]):
+            return StaResult(False, f"no finite arrival at {pin}", warnings, arrivals, log)
+    return StaResult(True, "timed, no unknown cell or pin", warnings, arrivals, log)
+
+
+def _num(s: str) -> float:
+    try:
+        return float(s)
+    except ValueError:
+        return math.inf   # sta prints INF / -INF for a pin no path reaches
+
+
+# --------------------------------------------------------------------------- ORFS
+
+@dataclass
+class Block:
+    top: str
+    work: Path
+    results: Path
+    logs: Path
+    reports: Path
+    cells: dict[str, build.CellBuild]
+    tap: str
+    seconds: float
+
+    @property
+    def gds(self) -> Path:
+        return self.results / "6_final.gds"
+
+    @property
+    def odb(self) -> Path:
+        return self.results / "6_final.odb"
+
+    @property
+    def verilog(self) -> Path:
+        return self.results / "6_final.v"
+
+    def metrics(self) -> dict:
+        return json.loads((self.logs / "6_report.json").read_text())
+
+    def wns(self) -> float:
+        """Worst setup slack (ns) at the end of the flow; positive = met."""
+        return float(self.metrics()["finish__timing__setup__ws"])
+
+    def counts(self) -> dict[str, int]:
+        """Placed instances per master, from 6_final.def (fill and taps included)."""
+        text = (self.results / "6_final.def").read_text()
+        comps = text[text.index("\nCOMPONENTS"):text.index("END COMPONENTS")]
+        out: dict[str, int] = {}
+        for m in re.finditer(r"^\s*-\s+\S+\s+(\S+)", comps, re.M):
+            out[m[1]] = out.get(m[1], 0) + 1
+        return out
+
+
+def run_block(verilog: Path, top: str, workdir: Path, libs: list[Path],
+              cells: tuple[str, ...] = ("tgmux2", "tap")) -> Block:
+    """Build the cells' GDS and LEF into workdir, then run ORFS from Verilog to 6_final.gds.
+    The cell of kind `tap` becomes the block's well tap; the others are don't-use."""
+    workdir = workdir.resolve()
+    builds = {c: build.build(build.stick_path(c), outdir=workdir / "cells" / c, signoff=False)
+              for c in cells}
+    taps = [c for c, b in builds.items() if b.geometry.stick.kind == "tap"]
+    if len(taps) != 1:
+        raise UgfabError(f"block {top}: need exactly one tap cell among {', '.join(cells)}")
+    orfs = workdir / "orfs"
+    env = {
+        "UGFAB_TOP": top,
+        "UGFAB_VERILOG": str(Path(verilog).resolve()),
+        "UGFAB_FLOW_DIR": str(FLOW_DIR),
+        "UGFAB_LEFS": " ".join(str(b.lef) for b in builds.values()),
+        "UGFAB_LIBS": " ".join(str(Path(p).resolve()) for p in libs),
+        "UGFAB_GDS": " ".join(str(b.gds) for b in builds.values()),
+        "UGFAB_DONT_USE": " ".join(c for c in cells if c not in taps),
+        "UGFAB_TAP_CELL": taps[0],
+        "UGFAB_TAP_DISTANCE": str(template()["taps"]["max_spacing"]),
+        # yosys-abc hangs when TMPDIR is long
+        "TMPDIR": "/tmp",
+    }
+    flow_home = os.environ.get("FLOW_HOME", "").strip()
+    if not flow_home:
+        raise UgfabError("ORFS: FLOW_HOME is unset")
+    cmd = [kit.tool("make"), "-f", f"{flow_home}/Makefile", f"DESIGN_CONFIG={FLOW_DIR / 'config.mk'}",
+           f"WORK_HOME={orfs}", f"NUM_CORES={CORES}"]
+    t0 = time.monotonic()
+    proc = _run(cmd, workdir, workdir / "orfs.log", env)
+    seconds = time.monotonic() - t0
+    sub = f"{PLATFORM}/{top}/base"
+    blk = Block(top, workdir, orfs / "results" / sub, orfs / "logs" / sub, orfs / "reports" / sub,
+                builds, taps[0], seconds)
+    if proc.returncode != 0 or not blk.gds.exists():
+        err = next((ln for ln in proc.stdout.splitlines() if "[ERROR" in ln or ln.startswith("Error")),
+                   f"exit {proc.returncode}")
+        raise UgfabError(f"ORFS {top}: {err}; see {workdir / 'orfs.log'}")
+    return blk
+
+
+# --------------------------------------------------------------------------- block LVS
+
+def power_netlist(blk: Block, workdir: Path) -> Path:
+    """The routed netlist with supplies and physical-only cells (taps, fill): 6_final.v
+    leaves both out, yet both are in the GDS that is extracted."""
+    workdir = workdir.resolve()
+    out = workdir / f"{blk.top}_pwr.v"
+    env = {"UGFAB_ODB": str(blk.odb), "UGFAB_OUT": str(out)}
+    proc = _run([kit.tool("openroad"), "-no_init", "-exit", str(FLOW_DIR / "netlist.tcl")],
+                workdir, workdir / "netlist.log", env)
+    if proc.returncode != 0 or not out.exists():
+        raise UgfabError(f"openroad write_verilog {blk.top}: exit {proc.returncode}, see {workdir}/netlist.log")
+    return out
+
+
+@dataclass
+class VModule:
+    name: str
+    ports: list[str]                              # bits, in header order
+    instances: list[tuple[str, str, dict]]        # (master, name, pin -> net)
+
+
+_ESC = re.compile(r"\\(\S+)\s")
+
+
+def read_verilog(text: str) -> VModule:
+    """The one flat module of a structural netlist as OpenROAD writes it."""
+    text = re.sub(r"/\*.*?\*/|//[^\n]*", "", text, flags=re.S)
+    text = _ESC.sub(lambda m: m[1] + " ", text)   # \a[0]  ->  a[0] (plain names below)
+    m = re.search(r"\bmodule\s+(\S+)\s*\((.*?)\)\s*;(.*?)\bendmodule", text, re.S)
+    if not m:
+        raise UgfabError("verilog: no module")
+    name, body = m[1], m[3]
+    widths: dict[str, tuple[int, int] | None] = {}
+    for d in re.finditer(r"\b(input|output|inout)\s+(\[\s*(\d+)\s*:\s*(\d+)\s*\])?\s*([^;]+);", body):
+        for n in d[5].split(","):
+            widths[n.strip()] = (int(d[3]), int(d[4])) if d[2] else None
+    ports = []
+    for n in (p.strip() for p in m[2].split(",")):
+        r = widths[n]
+        if r is None:
+            ports.append(n)
+        else:
+            step = -1 if r[0] >= r[1] else 1
+            ports += [f"{n}[{i}]" for i in range(r[0], r[1] + step, step)]
+    insts = []
+    stmt = re.compile(r"^\s*(\S+)\s+(\S+)\s*\((.*?)\)\s*;", re.S | re.M)
+    for s in stmt.finditer(body):
+        if s[1] in ("input", "output", "inout", "wire", "assign", "supply0", "supply1"):
+            continue
+        pins = {p[1]: p[2].strip() for p in re.finditer(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", s[3])}
+        insts.append((s[1], s[2], pins))
+    if re.search(r"\bassign\b", body):
+        raise UgfabError(f"verilog {name}: assign statements are not supported in the LVS netlist")
+    return VModule(name, ports, insts)
+
+
+def to_spice(mod: VModule, pin_order: dict[str, list[str]]) -> str:
+    """One subckt of X-cards; pin_order gives each master's pins as its subckt lists them.
+    An unconnected pin gets a net of its own, as the layout leaves it."""
+    lines = [f".subckt {mod.name} {' '.join(mod.ports)}"]
+    for master, inst, pins in mod.instances:
+        if master not in pin_order:
+            raise UgfabError(f"LVS netlist: no subckt for {master} (instance {inst})")
+        nets = [pins.get(p) or f"_nc_{inst}_{p}" for p in pin_order[master]]
+        lines.append(f"X{inst} {' '.join(nets)} {master}")
+    lines.append(f".ends {mod.name}")
+    return "\n".join(lines) + "\n"
+
+
+def subckts(text: str) -> dict[str, tuple[list[str], str]]:
+    """Subckt name -> (pins, text) of a SPICE or CDL file, continuation lines joined."""
+    cards, out, cur = [], {}, None
+    for ln in text.splitlines():
+        if ln.startswith("+") and cards:
+            cards[-1] += " " + ln[1:].strip()
+        else:
+            cards.append(ln.rstrip())
+    body: list[str] = []
+    for c in cards:
+        w = c.split()
+        if w and w[0].lower() == ".subckt":
+            cur, body = (w[1], w[2:]), [c]
+        elif w and w[0].lower() == ".ends" and cur:
+            body.append(c)
+            out[cur[0]] = (cur[1], "\n".join(body) + "\n")
+            cur = None
+        elif cur:
+            body.append(c)
+    return out
+
+
+def cdl2netgen(sub_text: str) -> str:
+    """A kit CDL subckt as netgen reads it: M-cards with short model names become X-cards
+    with the full sky130_fd_pr__ names, and the CDL '/' before a subckt name goes."""
+    out = []
+    for c in sub_text.splitlines():
+        w = c.split()
+        if not w or w[0].startswith("*") or w[0].lower() in (".subckt", ".ends"):
+            out.append(c)
+        elif w[0][0] in "Mm":
+            model = w[5] if w[5].startswith("sky130_fd_pr__") else f"sky130_fd_pr__{w[5]}"
+            out.append(" ".join(["X" + w[0][1:], *w[1:5], model, *w[6:]]))
+        elif w[0][0] in "Xx":
+            out.append(" ".join(t for t in w if t != "/"))
+        else:
+            # resistor cards (conb_1, the probe cells) name models netgen's setup lacks
+            raise UgfabError(f"kit CDL: card '{w[0]}' is not converted for netgen: {c}")
+    return "\n".join(out) + "\n"
+
+
+def kit_cdl() -> Path:
+    return kit.hd_dir() / "cdl/sky130_fd_sc_hd.cdl"
+
+
+def schematic(pwr_verilog: Path, ours: list[str], out: Path) -> Path:
+    """The block's LVS schematic: its routed netlist as SPICE, the kit cells it uses from
+    the kit CDL (converted for netgen), and our cells from our own CDL."""
+    mod = read_verilog(Path(pwr_verilog).read_text())
+    ours_subs = subckts(netlist.cdl(ours))
+    kit_subs = subckts(kit_cdl().read_text())
+    used = {m for m, _, _ in mod.instances}
+    parts, order = [], {}
+    todo = sorted(used)
+    seen: set[str] = set()
+    while todo:
+        m = todo.pop()
+        if m in seen:
+            continue
+        seen.add(m)
+        if m in ours_subs:
+            order[m], text = ours_subs[m]
+            parts.append(text)
+        elif m in kit_subs:
+            order[m], text = kit_subs[m]
+            text = cdl2netgen(text)
+            parts.append(text)
+            # a kit cell may instantiate other kit cells
+            todo += [w[-1] for w in (c.split() for c in text.splitlines()[1:-1]) if w and w[0][0] in "Xx"
+                     and w[-1] in kit_subs]
+        else:
+            raise UgfabError(f"LVS schematic: {m} is neither our cell nor in the kit CDL")
+    parts.append(to_spice(mod, order))
+    return netlist.write(out, "* LVS schematic of the routed block\n" + "".join(parts))
+
+
+# --------------------------------------------------------------------------- sign-off
+
+@dataclass
+class BlockSignoff:
+    magic_drc: list = field(default_factory=list)
+    klayout: kdrc.KlayoutDrc | None = None
+    lvs: lvs.LvsResult | None = None
+    seconds: dict = field(default_factory=dict)
+
+
+def signoff(blk: Block, workdir: Path) -> BlockSignoff:
+    """Magic drc(full), the kit's KLayout deck, and netgen LVS on the merged GDS."""
+    workdir = workdir.resolve()
+    r = BlockSignoff()
+    t = time.monotonic()
+    r.magic_drc = magic.drc(blk.gds, blk.top, workdir / "drc")
+    r.seconds["magic_drc"] = time.monotonic() - t
+    t = time.monotonic()
+    r.klayout = kdrc.run(blk.gds, blk.top, workdir / "kdrc")
+    r.seconds["klayout_drc"] = time.monotonic() - t
+    t = time.monotonic()
+    layout = magic.extract(blk.gds, blk.top, workdir / "lvs", "lvs")
+    ours = [c for c in blk.cells]
+    sch = schematic(power_netlist(blk, workdir / "lvs"), ours, workdir / "lvs" / f"{blk.top}_sch.spice")
+    r.lvs = lvs.lvs(layout, sch, blk.top, workdir / "lvs")
+    r.seconds["lvs"] = time.monotonic() - t
+    return r

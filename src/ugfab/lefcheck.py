@@ -1,0 +1,157 @@
+"""LEF view checks: the macro is a row cell of our site, pins carry direction and use,
+rails abut, and every pin rectangle lies on its own net's drawn shapes in the GDS."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from . import layers as L
+from .stick import nm
+from .tech import rules, template
+
+
+@dataclass
+class LefPin:
+    name: str
+    direction: str = ""
+    use: str = ""
+    shape: str = ""
+    rects: list = field(default_factory=list)  # (layer, x0, y0, x1, y1) um
+
+
+@dataclass
+class LefMacro:
+    name: str
+    cls: str = ""
+    site: str = ""
+    size: tuple = (0.0, 0.0)
+    pins: dict = field(default_factory=dict)
+
+
+def parse(text: str) -> dict[str, LefMacro]:
+    macros: dict[str, LefMacro] = {}
+    mac = pin = None
+    layer = None
+    for raw in text.splitlines():
+        w = raw.replace(";", " ").split()
+        if not w:
+            continue
+        k = w[0]
+        if k == "MACRO":
+            mac = macros.setdefault(w[1], LefMacro(w[1]))
+        elif mac is None:
+            continue
+        elif k == "CLASS" and pin is None:
+            mac.cls = " ".join(w[1:])
+        elif k == "SITE" and pin is None:
+            mac.site = w[1]
+        elif k == "SIZE":
+            mac.size = (float(w[1]), float(w[3]))
+        elif k == "PIN":
+            pin = mac.pins.setdefault(w[1], LefPin(w[1]))
+        elif k == "END" and pin is not None and len(w) > 1 and w[1] == pin.name:
+            pin, layer = None, None
+        elif k == "END" and len(w) > 1 and w[1] == mac.name:
+            mac = None
+        elif pin is not None and k == "DIRECTION":
+            pin.direction = w[1]
+        elif pin is not None and k == "USE":
+            pin.use = w[1]
+        elif pin is not None and k == "SHAPE":
+            pin.shape = w[1]
+        elif k == "LAYER":
+            layer = w[1]
+        elif k == "RECT" and pin is not None:
+            pin.rects.append((layer, *map(float, w[1:5])))
+    return macros
+
+
+def _net_regions(gds: Path, cell: str, label: str, label_layer) -> dict[str, kdb.Region]:
+    """The li1 and met1 shapes connected to a pin's label (through mcon)."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    c = ly.cell(cell)
+    reg = {n: kdb.Region(c.begin_shapes_rec(ly.layer(*lay))).merged()
+           for n, lay in (("li1", L.LI1), ("met1", L.MET1), ("mcon", L.MCON))}
+    spots = kdb.Region()
+    for li in (ly.layer(*label_layer), ly.layer(*L.PIN["li1"]), ly.layer(*L.PIN["met1"])):
+        for s in c.shapes(li).each():
+            if s.is_text() and s.text.string == label:
+                p = s.text.trans.disp
+                spots.insert(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
+    net = {"li1": reg["li1"].interacting(spots), "met1": reg["met1"].interacting(spots)}
+    for _ in range(4):  # li1 <-> met1 through mcon, until nothing grows
+        cuts_li = reg["mcon"].interacting(net["li1"])
+        cuts_m1 = reg["mcon"].interacting(net["met1"])
+        grown = {"li1": reg["li1"].interacting(cuts_m1) + net["li1"],
+                 "met1": reg["met1"].interacting(cuts_li) + net["met1"]}
+        grown = {k: v.merged() for k, v in grown.items()}
+        if all(grown[k].area() == net[k].area() for k in net):
+            break
+        net = grown
+    return net
+
+
+def check(lef_path: Path, gds: Path, cell: str, width_um: float, kind: str,
+          signal_pins: dict[str, str]) -> list[str]:
+    """Problems with a cell's LEF; empty when it is right. signal_pins: name -> direction."""
+    T, R = template(), rules()
+    errs: list[str] = []
+    macros = parse(Path(lef_path).read_text())
+    if cell not in macros:
+        return [f"{lef_path}: no MACRO {cell}"]
+    m = macros[cell]
+    want_cls = "CORE WELLTAP" if kind == "tap" else "CORE"
+    if m.cls != want_cls:
+        errs.append(f"{cell}: CLASS '{m.cls}', expected '{want_cls}'")
+    if m.site != T["site"]["name"]:
+        errs.append(f"{cell}: SITE '{m.site}', expected {T['site']['name']}")
+    if abs(m.size[0] - width_um) > 1e-6 or abs(m.size[1] - T["site"]["height"]) > 1e-6:
+        errs.append(f"{cell}: SIZE {m.size[0]} BY {m.size[1]}, expected {width_um} BY {T['site']['height']}")
+    rails = {T["rails"]["power"]: "POWER", T["rails"]["ground"]: "GROUND"}
+    for name, use in rails.items():
+        p = m.pins.get(name)
+        if p is None or p.use != use or p.shape != "ABUTMENT" or p.direction != "INOUT":
+            errs.append(f"{cell}: rail {name} must be INOUT, USE {use}, SHAPE ABUTMENT")
+    half = nm(R.mcon_size) // 2
+    for name, direction in signal_pins.items():
+        p = m.pins.get(name)
+        if p is None:
+            errs.append(f"{cell}: pin {name} missing")
+            continue
+        if p.direction != direction.upper() or p.use != "SIGNAL":
+            errs.append(f"{cell}: pin {name} is DIRECTION {p.direction or '-'} USE {p.use or '-'},"
+                        f" expected {direction.upper()} SIGNAL")
+        net = _net_regions(gds, cell, name, L.LABEL["li1"])
+        for layer, *xy in p.rects:
+            if layer not in net:
+                errs.append(f"{cell}: pin {name} has a shape on {layer}")
+                continue
+            box = kdb.Region(kdb.Box(*(nm(v) for v in xy)))
+            if not (box - net[layer]).is_empty():
+                errs.append(f"{cell}: pin {name} RECT {' '.join(f'{v:.3f}' for v in xy)} on {layer} "
+                            f"lies off the pin's drawn shapes")
+        # the router lands on a pin from a met1 track: an mcon must fit on one
+        li_rects = [xy for layer, *xy in p.rects if layer == T["pins"]["layer"]]
+        if not any(any(nm(x0) <= nm(x1) - 2 * half and nm(y0) <= nm(t) - half and nm(t) + half <= nm(y1)
+                       for t in T["pins"]["tracks"]) for x0, y0, x1, y1 in li_rects):
+            errs.append(f"{cell}: pin {name} holds no mcon on any met1 track {T['pins']['tracks']}")
+    extra = set(m.pins) - set(signal_pins) - set(rails) - set(T["pins"]["bulk"])
+    if extra:
+        errs.append(f"{cell}: unexpected pins {sorted(extra)}")
+    return errs
+
+
+def differences(committed: Path, regenerated: Path) -> list[str]:
+    a, b = Path(committed).read_text().splitlines(), Path(regenerated).read_text().splitlines()
+    out = []
+    for i, (x, y) in enumerate(zip(a, b), 1):
+        if x != y:
+            out.append(f"{committed}:{i}: '{x.strip()}' != regenerated '{y.strip()}'")
+    if len(a) != len(b):
+        out.append(f"{committed}: {len(a)} lines, regenerated {len(b)}")
+    return out
+
+

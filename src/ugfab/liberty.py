@@ -1,0 +1,444 @@
+"""Liberty: a small reader, NLDM interpolation, the writer of ugfab's views, the
+comparison used by CI, and an evaluator for Liberty boolean functions.
+
+The reader covers what Liberty files of standard-cell libraries use: groups
+`name (args) { ... }`, simple attributes `name : value ;`, complex attributes
+`name (v, v) ;`, /* */ comments and backslash line continuations.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import UgfabError
+
+# header conventions copied from the kit's sky130_fd_sc_hd Liberty, so that tools mixing
+# our cells with the kit's see the same units and measurement points
+TIME_UNIT = "1ns"
+CAP_UNIT = (1.0, "pf")
+LEAKAGE_UNIT = "1nW"
+THRESHOLDS = {
+    "input_threshold_pct_fall": 50.0, "input_threshold_pct_rise": 50.0,
+    "output_threshold_pct_fall": 50.0, "output_threshold_pct_rise": 50.0,
+    "slew_lower_threshold_pct_fall": 20.0, "slew_lower_threshold_pct_rise": 20.0,
+    "slew_upper_threshold_pct_fall": 80.0, "slew_upper_threshold_pct_rise": 80.0,
+    "slew_derate_from_library": 1.0,
+}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+# absolute floors of the comparison, one per kind of figure, in the library's units
+# (ns, pF, nW); below a floor only the relative tolerance would be noise
+TOL_REL = 0.01
+FLOOR = {"time": 0.0005, "cap": 0.00001, "power": 0.001, "other": 0.0}
+_CAP_ATTRS = {"capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"}
+_TIME_ATTRS = {"max_transition"}
+_POWER_ATTRS = {"cell_leakage_power"}
+
+
+# ----------------------------------------------------------------------------- reader
+
+@dataclass
+class Group:
+    kind: str
+    args: list[str]
+    attrs: list[tuple[str, object]] = field(default_factory=list)  # simple: str; complex: list[str]
+    groups: list["Group"] = field(default_factory=list)
+    line: int = 0
+
+    def get(self, name: str, default=None):
+        for k, v in self.attrs:
+            if k == name:
+                return v
+        return default
+
+    def all(self, kind: str) -> list["Group"]:
+        return [g for g in self.groups if g.kind == kind]
+
+    def one(self, kind: str, *args: str) -> "Group":
+        hits = [g for g in self.groups if g.kind == kind and (not args or g.args == list(args))]
+        if len(hits) != 1:
+            raise UgfabError(f"liberty: {len(hits)} groups {kind}({', '.join(args)}) in {self.kind}({', '.join(self.args)})")
+        return hits[0]
+
+    def key(self) -> str:
+        """Identity of a group among its siblings: timing groups by related pin,
+        leakage_power by condition, others by their arguments."""
+        if self.kind == "timing":
+            return f"timing(related_pin={self.get('related_pin')})"
+        if self.kind == "leakage_power":
+            return f"leakage_power(when={self.get('when')})"
+        return f"{self.kind}({', '.join(self.args)})"
+
+
+_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
+
+
+def _tokens(text: str):
+    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m[0].count("\n"), text, flags=re.S)
+    text = re.sub(r"\\\r?\n", " ", text)
+    for n, line in enumerate(text.split("\n"), 1):
+        for m in _TOKEN.finditer(line):
+            yield m[0], n
+
+
+def _unquote(t: str) -> str:
+    return t[1:-1] if len(t) >= 2 and t[0] == t[-1] == '"' else t
+
+
+def parse_text(text: str, where: str = "liberty") -> Group:
+    toks = list(_tokens(text))
+    pos = 0
+
+    def err(msg):
+        line = toks[min(pos, len(toks) - 1)][1] if toks else 0
+        return UgfabError(f"{where}:{line}: {msg}")
+
+    def peek():
+        return toks[pos][0] if pos < len(toks) else None
+
+    def take(expect=None):
+        nonlocal pos
+        if pos >= len(toks):
+            raise err("unexpected end of file")
+        t = toks[pos][0]
+        if expect is not None and t != expect:
+            raise err(f"expected '{expect}', found '{t}'")
+        pos += 1
+        return t
+
+    def statement(parent: Group):
+        name = take()
+        line = toks[pos - 1][1]
+        if peek() == ":":
+            take(":")
+            words = []
+            while peek() not in (";", "}", None):
+                words.append(_unquote(take()))
+            if peek() == ";":
+                take(";")
+            parent.attrs.append((name, " ".join(words)))
+            return
+        take("(")
+        args = []
+        while peek() != ")":
+            t = take()
+            if t != ",":
+                args.append(_unquote(t))
+        take(")")
+        if peek() == "{":
+            take("{")
+            g = Group(name, args, line=line)
+            while peek() != "}":
+                if peek() is None:
+                    raise err(f"group {name} not closed")
+                statement(g)
+            take("}")
+            parent.groups.append(g)
+        else:
+            if peek() == ";":
+                take(";")
+            parent.attrs.append((name, args))
+
+    root = Group("", [])
+    while pos < len(toks):
+        statement(root)
+    if len(root.groups) != 1 or root.groups[0].kind != "library":
+        raise UgfabError(f"{where}: expected one library group")
+    return root.groups[0]
+
+
+def read(path: Path) -> Group:
+    path = Path(path)
+    try:
+        return parse_text(path.read_text(), str(path))
+    except OSError as e:
+        raise UgfabError(f"{path}: cannot read: {e.strerror}") from None
+
+
+def numbers(v) -> list[float]:
+    """The numbers of an index_x/values attribute (a list of comma-separated strings)."""
+    items = v if isinstance(v, list) else [v]
+    return [float(x) for s in items for x in str(s).replace(",", " ").split()]
+
+
+@dataclass
+class Table:
+    index_1: list[float]
+    index_2: list[float]
+    values: list[list[float]]
+
+    def at(self, x: float, y: float) -> float:
+        """Bilinear interpolation (linear extrapolation outside), as OpenSTA does."""
+        i = _segment(self.index_1, x)
+        j = _segment(self.index_2, y)
+        x0, x1 = self.index_1[i], self.index_1[i + 1]
+        y0, y1 = self.index_2[j], self.index_2[j + 1]
+        tx = (x - x0) / (x1 - x0)
+        ty = (y - y0) / (y1 - y0)
+        v = self.values
+        return ((1 - tx) * (1 - ty) * v[i][j] + tx * (1 - ty) * v[i + 1][j]
+                + (1 - tx) * ty * v[i][j + 1] + tx * ty * v[i + 1][j + 1])
+
+
+def _segment(index: list[float], x: float) -> int:
+    for k in range(len(index) - 2):
+        if x < index[k + 1]:
+            return k
+    return len(index) - 2
+
+
+def table(g: Group) -> Table:
+    i1, i2 = numbers(g.get("index_1")), numbers(g.get("index_2"))
+    flat = numbers(g.get("values"))
+    if len(flat) != len(i1) * len(i2):
+        raise UgfabError(f"liberty: {g.kind} has {len(flat)} values for a {len(i1)}x{len(i2)} table")
+    return Table(i1, i2, [flat[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))])
+
+
+def cell(lib: Group, name: str) -> Group:
+    return lib.one("cell", name)
+
+
+def arc_tables(lib: Group, cellname: str, out: str, related: str) -> dict[str, Table]:
+    pin = cell(lib, cellname).one("pin", out)
+    hits = [t for t in pin.all("timing") if t.get("related_pin") == related]
+    if len(hits) != 1:
+        raise UgfabError(f"liberty: {len(hits)} timing arcs {related}->{out} in {cellname}")
+    return {g.kind: table(g) for g in hits[0].groups if g.kind in TABLES}
+
+
+# ----------------------------------------------------------------------------- comparison
+
+def _kind(attr: str, path: list[str]) -> str:
+    if attr in TABLES or path and path[-1].split("(")[0] in TABLES:
+        return "time"
+    if attr in _CAP_ATTRS:
+        return "cap"
+    if attr in _TIME_ATTRS:
+        return "time"
+    if attr in _POWER_ATTRS or (attr == "value" and path and path[-1].startswith("leakage_power")):
+        return "power"
+    return "other"
+
+
+def _close(a: float, b: float, kind: str) -> bool:
+    return abs(a - b) <= max(TOL_REL * max(abs(a), abs(b)), FLOOR[kind])
+
+
+def _as_numbers(v):
+    try:
+        return numbers(v)
+    except ValueError:
+        return None
+
+
+def compare(a: Group, b: Group) -> list[str]:
+    """Every figure of a within tolerance of b's, and the same structure and strings.
+    Index vectors are compared exactly (a changed grid is not a drift)."""
+    out: list[str] = []
+
+    def walk(x: Group, y: Group, path: list[str]):
+        where = "/".join(path)
+        xa, ya = dict(), dict()
+        for k, v in x.attrs:
+            xa.setdefault(k, []).append(v)
+        for k, v in y.attrs:
+            ya.setdefault(k, []).append(v)
+        for k in sorted(set(xa) | set(ya)):
+            if k not in xa or k not in ya or len(xa[k]) != len(ya[k]):
+                out.append(f"{where}: attribute {k} present in only one file")
+                continue
+            for va, vb in zip(xa[k], ya[k]):
+                na, nb = _as_numbers(va), _as_numbers(vb)
+                if k in ("index_1", "index_2") or na is None or nb is None:
+                    if va != vb:
+                        out.append(f"{where}: {k} {va!r} != {vb!r}")
+                    continue
+                if len(na) != len(nb):
+                    out.append(f"{where}: {k} has {len(na)} numbers against {len(nb)}")
+                    continue
+                kind = _kind(k, path)
+                for n, (p, q) in enumerate(zip(na, nb)):
+                    if not _close(p, q, kind):
+                        pos = f"[{n}]" if len(na) > 1 else ""
+                        out.append(f"{where}: {k}{pos} {p:g} != {q:g}")
+        xg, yg = {}, {}
+        for g in x.groups:
+            xg.setdefault(g.key(), []).append(g)
+        for g in y.groups:
+            yg.setdefault(g.key(), []).append(g)
+        for k in sorted(set(xg) | set(yg)):
+            if k not in xg or k not in yg or len(xg[k]) != len(yg[k]):
+                out.append(f"{where}: group {k} present in only one file")
+                continue
+            for ga, gb in zip(xg[k], yg[k]):
+                walk(ga, gb, path + [k])
+
+    walk(a, b, [a.key()])
+    return out
+
+
+def compare_files(committed: Path, regenerated: Path) -> list[str]:
+    return compare(read(committed), read(regenerated))
+
+
+# ----------------------------------------------------------------------------- functions
+
+_FTOK = re.compile(r"\s*(?:(?P<id>[A-Za-z_]\w*)|(?P<op>[!&|^()'])|(?P<const>[01]))")
+
+
+def parse_function(expr: str):
+    """Liberty boolean expression -> nested tuples. Precedence: ! (and postfix '),
+    &, ^, |; juxtaposition (a space) is AND, as in Liberty."""
+    toks, pos = [], 0
+    expr = expr.strip()
+    while pos < len(expr):
+        m = _FTOK.match(expr, pos)
+        if not m or m.end() == pos:
+            raise UgfabError(f"function '{expr}': cannot read at '{expr[pos:]}'")
+        toks.append(m[0].strip())
+        pos = m.end()
+        while pos < len(expr) and expr[pos].isspace():
+            pos += 1
+    k = 0
+
+    def peek():
+        return toks[k] if k < len(toks) else None
+
+    def take():
+        nonlocal k
+        k += 1
+        return toks[k - 1]
+
+    def p_or():
+        n = p_xor()
+        while peek() == "|":
+            take()
+            n = ("|", n, p_xor())
+        return n
+
+    def p_xor():
+        n = p_and()
+        while peek() == "^":
+            take()
+            n = ("^", n, p_and())
+        return n
+
+    def p_and():
+        n = p_not()
+        while peek() == "&" or (peek() is not None and peek() not in ("|", "^", ")")):
+            if peek() == "&":
+                take()
+            n = ("&", n, p_not())
+        return n
+
+    def p_not():
+        if peek() == "!":
+            take()
+            return ("!", p_not())
+        n = p_atom()
+        while peek() == "'":
+            take()
+            n = ("!", n)
+        return n
+
+    def p_atom():
+        t = take() if peek() is not None else None
+        if t == "(":
+            n = p_or()
+            if take() != ")":
+                raise UgfabError(f"function '{expr}': ')' expected")
+            return n
+        if t in ("0", "1"):
+            return ("const", t == "1")
+        if t is None or not re.match(r"[A-Za-z_]", t):
+            raise UgfabError(f"function '{expr}': operand expected")
+        return ("id", t)
+
+    tree = p_or()
+    if k != len(toks):
+        raise UgfabError(f"function '{expr}': trailing '{' '.join(toks[k:])}'")
+    return tree
+
+
+def evaluate(expr, values: dict[str, bool]) -> bool:
+    tree = parse_function(expr) if isinstance(expr, str) else expr
+    op = tree[0]
+    if op == "id":
+        try:
+            return bool(values[tree[1]])
+        except KeyError:
+            raise UgfabError(f"function: no value for '{tree[1]}'") from None
+    if op == "const":
+        return tree[1]
+    if op == "!":
+        return not evaluate(tree[1], values)
+    a, b = evaluate(tree[1], values), evaluate(tree[2], values)
+    return {"&": a and b, "|": a or b, "^": a != b}[op]
+
+
+def to_verilog(expr) -> str:
+    tree = parse_function(expr) if isinstance(expr, str) else expr
+    op = tree[0]
+    if op == "id":
+        return tree[1]
+    if op == "const":
+        return "1'b1" if tree[1] else "1'b0"
+    if op == "!":
+        return f"~{to_verilog(tree[1])}"
+    return f"({to_verilog(tree[1])} {op} {to_verilog(tree[2])})"
+
+
+# ----------------------------------------------------------------------------- writer
+
+def fmt(x: float) -> str:
+    return f"{x:.10f}" if abs(x) >= 1e-4 or x == 0 else f"{x:.6e}"
+
+
+def _vec(xs) -> str:
+    return '"' + ", ".join(fmt(x) for x in xs) + '"'
+
+
+class Writer:
+    def __init__(self):
+        self.lines: list[str] = []
+        self.depth = 0
+
+    def comment(self, text: str):
+        pad = "    " * self.depth
+        body = text.strip("\n").split("\n")
+        self.lines.append(pad + "/* " + body[0])
+        self.lines += [pad + " * " + s if s else pad + " *" for s in body[1:]]
+        self.lines[-1] += " */"
+
+    def attr(self, name: str, value, quote: bool = False):
+        if isinstance(value, float):
+            value = fmt(value)
+        elif quote:
+            value = f'"{value}"'
+        self.lines.append("    " * self.depth + f"{name} : {value};")
+
+    def cattr(self, name: str, *vals: str):
+        self.lines.append("    " * self.depth + f"{name}({', '.join(vals)});")
+
+    def open(self, kind: str, arg: str = ""):
+        self.lines.append("    " * self.depth + f"{kind} ({arg}) {{")
+        self.depth += 1
+
+    def close(self):
+        self.depth -= 1
+        self.lines.append("    " * self.depth + "}")
+
+    def table(self, kind: str, template: str, index_1, index_2, values):
+        self.open(kind, f'"{template}"')
+        self.cattr("index_1", _vec(index_1))
+        self.cattr("index_2", _vec(index_2))
+        pad = "    " * self.depth
+        rows = [_vec(r) for r in values]
+        self.lines.append(pad + "values(" + (", \\\n" + pad + "       ").join(rows) + ");")
+        self.close()
+
+    def text(self) -> str:
+        return "\n".join(self.lines) + "\n"

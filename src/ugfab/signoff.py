@@ -1,0 +1,64 @@
+"""DRC of cells in context: a lone cell has tap faults in Magic's full DRC, so every cell
+is checked between taps, and rows are checked abutted and mirrored as a placer sets them."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import build, kdrc, layout, magic, stick, tile
+from .tech import template
+
+TAP = "tap"
+
+
+def context_rows(cell: str) -> list[list[str]]:
+    return [[TAP, cell, TAP]]
+
+
+def array_rows(cell: str, per_row: int = 3, rows: int = 2) -> list[list[str]]:
+    """At least two rows, the second mirrored, each tap | cell x per_row | tap."""
+    return [[TAP] + [cell] * per_row + [TAP] for _ in range(rows)]
+
+
+@dataclass
+class ArrayDrc:
+    name: str
+    gds: Path
+    magic: list          # DrcBox
+    klayout: kdrc.KlayoutDrc | None
+
+
+def array_gds(name: str, rows: list[list[str]], workdir: Path, cells: dict | None = None) -> Path:
+    names = sorted({c for row in rows for c in row})
+    cells = cells or build.gds_cells(names)
+    top = tile.tile(name, rows, cells, template()["site"]["height"])
+    gds = workdir.resolve() / f"{name}.gds"
+    layout.write_gds([cells[n] for n in names] + [top], gds)
+    return gds
+
+
+def drc_array(name: str, rows: list[list[str]], workdir: Path, with_klayout: bool = True,
+              cells: dict | None = None) -> ArrayDrc:
+    gds = array_gds(name, rows, workdir, cells)
+    boxes = magic.drc(gds, name, workdir)
+    kl = kdrc.run(gds, name, workdir) if with_klayout else None
+    return ArrayDrc(name, gds, boxes, kl)
+
+
+def locate(box: magic.DrcBox, rows: list[list[str]], geometries: dict) -> tuple[str, int, int, str] | None:
+    """The stick file, line and column a DRC box of an array comes from."""
+    H = template()["site"]["height"]
+    cx, cy = (box.x0 + box.x1) / 2, (box.y0 + box.y1) / 2
+    r = int(cy // H)
+    if not 0 <= r < len(rows):
+        r = min(max(r, 0), len(rows) - 1)
+    x = 0.0
+    for cname in rows[r]:
+        g = geometries[cname]
+        w = g.stick.width / 1000
+        if x <= cx <= x + w:
+            ly = cy - r * H if r % 2 == 0 else (r + 1) * H - cy
+            line, col = g.nearest_source(cx - x, ly, stick.plane_of_rule(box.why))
+            return str(g.stick.path), line, col, cname
+        x += w
+    return None

@@ -1,0 +1,58 @@
+"""The committed views of a cell, under views/<cell>/: LEF, CDL, Verilog, Liberty per corner."""
+from __future__ import annotations
+
+import shutil
+from pathlib import Path
+
+from . import build, netlist
+from .tech import ROOT
+
+VIEWS = ROOT / "views"
+
+
+def default_cells() -> list[str]:
+    return build.all_cells()
+
+
+def view_dir(cell: str) -> Path:
+    return VIEWS / cell
+
+
+def write_views(cell: str, outdir: Path | None = None, jobs: int = 2, liberty: bool = True) -> list[Path]:
+    """Regenerate every view of a cell into outdir (default: the committed views/<cell>/)."""
+    out = (outdir or view_dir(cell)).resolve()
+    out.mkdir(parents=True, exist_ok=True)
+    b = build.build(build.stick_path(cell), out / "_build", signoff=False)
+    written = [out / f"{cell}.lef", out / f"{cell}.cdl"]
+    shutil.copyfile(b.lef, written[0])
+    written[1].write_text(netlist.cdl([cell]))
+    if liberty and b.geometry.stick.pins:
+        from . import char, corners, verilog
+        libs = char.characterise(cell, list(corners.LIBERTY_CORNERS), out, jobs=jobs)
+        written += libs
+        written.append(verilog.write(cell, out))
+    shutil.rmtree(out / "_build")
+    return written
+
+
+def compare(cell: str, regenerated: Path) -> list[str]:
+    """Differences between the committed views of a cell and a regenerated set."""
+    from . import lefcheck
+    committed = view_dir(cell)
+    out: list[str] = []
+    for name in (f"{cell}.lef", f"{cell}.cdl", f"{cell}.v"):
+        a, b = committed / name, regenerated / name
+        if not b.exists() and not a.exists():
+            continue
+        if not a.exists() or not b.exists():
+            out.append(f"{cell}: {name} missing from {'views' if not a.exists() else 'the regenerated set'}")
+        else:
+            out += lefcheck.differences(a, b)
+    libs = sorted(committed.glob(f"{cell}__*.lib"))
+    if libs:
+        from . import liberty
+        for a in libs:
+            b = regenerated / a.name
+            out += [f"{a.name}: {d}" for d in liberty.compare_liberty(a, b)] if b.exists() \
+                else [f"{cell}: {a.name} not regenerated"]
+    return out

@@ -1,0 +1,11 @@
+// Two tgmux2 in a chain; one kit flop holds the select and drives S and SB from Q and
+// Q_N, as a configuration bit does in the fabric.
+module chain (clk, sel_d, a, b, c, y);
+  input clk, sel_d, a, b, c;
+  output y;
+  wire s, sb, m;
+
+  sky130_fd_sc_hd__dfxbp_1 sel (.CLK(clk), .D(sel_d), .Q(s), .Q_N(sb));
+  tgmux2 m0 (.D0(a), .D1(b), .S(s), .SB(sb), .Z(m));
+  tgmux2 m1 (.D0(m), .D1(c), .S(s), .SB(sb), .Z(y));
+endmodule

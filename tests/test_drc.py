@@ -1,0 +1,33 @@
+"""Check 1: Magic drc(full) and the kit's KLayout deck report nothing on tap|cell|tap and
+on two abutted rows (the second mirrored, sharing its rails) of tap|cell x3|tap."""
+import pytest
+
+from ugfab import build, signoff
+
+CORE = [c for c in build.all_cells() if c != signoff.TAP]
+
+
+def _clean(res):
+    assert res.magic == [], [b.why for b in res.magic]
+    # the deck runs no rule without feol/beol/offgrid: prove the rules ran
+    assert res.klayout.categories >= 200, res.klayout.categories
+    assert res.klayout.count == 0, res.klayout.by_rule
+
+
+@pytest.mark.parametrize("cell", CORE)
+def test_cell_between_taps(cell, kit, tmp_path):
+    _clean(signoff.drc_array(f"ctx_{cell}", signoff.context_rows(cell), tmp_path))
+
+
+@pytest.mark.parametrize("cell", CORE)
+def test_two_mirrored_rows_abut(cell, kit, tmp_path):
+    rows = signoff.array_rows(cell, per_row=3, rows=2)
+    assert len(rows) >= 2 and rows[0] == ["tap", cell, cell, cell, "tap"]
+    _clean(signoff.drc_array(f"arr_{cell}", rows, tmp_path))
+
+
+def test_lone_core_cell_shows_the_tap_faults(kit, tmp_path):
+    """Full DRC is live: without taps the same cell is flagged (nwell.4 / LU)."""
+    res = signoff.drc_array("lone", [[CORE[0]]], tmp_path, with_klayout=False)
+    rules = {b.why.rsplit("(", 1)[-1].rstrip(")") for b in res.magic}
+    assert {"nwell.4", "LU.2", "LU.3"} <= rules

@@ -1,0 +1,64 @@
+# ugfab
+
+```sh
+make          # installs what is missing, then every cell through layout, sign-off and views
+make test     # installs what is missing, then every test
+```
+
+Ugfab is an open SKY130 eFPGA cell library: pitch-matched leaf cells drawn from stick
+diagrams kept as text (`cells/*.stk`), signed off with Magic and netgen and the kit's
+KLayout deck, and characterised with our own ngspice runs at named corners.
+
+`make` creates `.venv` (Python 3.11; hdl21 and sky130-hdl21 pin old pydantic/protobuf, so
+they get the project's own venv), installs any missing Debian tool (magic, netgen-lvs,
+klayout, ngspice, iverilog, yosys), then runs `ugfab all`, which ends with one table:
+cell, sites, area, Magic DRC, KLayout DRC, array DRC, LVS, LEF check, and whether the
+regenerated views equal the committed ones. It needs the kit at `$PDK_ROOT/sky130A`
+(without it every kit step says `nokit`). `.ci/run` runs `make test` and prints
+[UNMET.md](UNMET.md), the figures not yet met.
+
+## Cells
+
+| cell | what | sites | area |
+|---|---|---|---|
+| `tgmux2` | transmission-gate 2:1 mux, Z = S ? D1 : D0; S and SB from a config latch's Q/QB, no select inverter | 4 | 5.005 um² |
+| `tap` | well and substrate tie, row end | 2 | 2.502 um² |
+
+The cells share rows with `sky130_fd_sc_hd`: same site (`unithd`, 0.46 x 2.72 um), met1
+rails 0.48 um wide, the kit's nwell, implant, hvtp and npc edges (`cells/template.toml`).
+
+## Commands
+
+```sh
+ugfab stick cells/tgmux2.stk          # GDS and .mag into build/tgmux2/, Magic DRC, KLayout DRC, netgen LVS
+ugfab char tgmux2 --corners ss_n40C_1v60,ss_125C_1v60,ff_n40C_1v95   # Liberty per corner
+ugfab views [CELL...]                 # regenerate the committed views under views/<cell>/
+ugfab all                             # what `make` runs
+```
+
+Corner names are the kit's: `<process>_<temp>C_<v>v<mv>`, `n40C` = -40 C. Bad input (a
+malformed stick file, an unknown cell or corner) is one line on stderr: exit 2 for a
+stick file (`file:line:col: cell: message`), 1 otherwise, 3 when the kit is missing.
+
+From Python: `ugfab.stick.parse`, `ugfab.build.build`, `ugfab.tile.tile`,
+`ugfab.char.characterise`.
+
+## Where things are
+
+| what | where |
+|---|---|
+| stick sources, one file per cell | `cells/<cell>.stk`, format in [docs/stick-format.md](docs/stick-format.md) |
+| the template (pitches, rows, rails, wells, implants) | `cells/template.toml` |
+| the design-rule table, with the kit's rule IDs | `cells/rules.toml` |
+| schematics (hdl21 + kit device names) | `src/ugfab/netlist.py` |
+| committed views: LEF, CDL, Verilog, Liberty per corner | `views/<cell>/` |
+| test inputs we write | `tests/cases/`; taken from elsewhere: `tests/fixtures/` |
+
+Outputs (GDS, .mag, extraction, logs, routed results) go to `build/` and are never
+committed.
+
+## Packages
+
+Python packages come from PyPI: hdl21 and sky130-hdl21 7.0.0, gdstk, klayout, pytest,
+pytest-xdist. Tools come from the machine (Magic 8.3, netgen 1.5, KLayout 0.30, ngspice
+45, OpenSTA, OpenROAD with ORFS at `$FLOW_HOME`).

@@ -1,0 +1,94 @@
+# The stick format
+
+A cell is one text file under `cells/`, e.g. `cells/tgmux2.stk`. It is a *virtual-grid*
+stick diagram: the text says which layer runs where and what connects to what; the
+compiler (`src/ugfab/stick.py`) places every polygon from two tables and nothing else:
+
+- `cells/template.toml` — the site (0.46 x 2.72 um), the stick column pitch (0.115 um, a
+  quarter site), the stick rows and their y, the diffusion bands, rails, wells, implants;
+- `cells/rules.toml` — every width, spacing, enclosure and extension, each with the
+  kit's rule ID.
+
+`ugfab stick cells/tgmux2.stk` compiles it to `build/tgmux2/tgmux2.gds` and `.mag`, runs
+Magic `drc(full)` on tap|cell|tap (and the kit's KLayout deck), extracts it and runs netgen
+LVS against the cell's hdl21 schematic (`src/ugfab/netlist.py`).
+
+## Header
+
+```
+cell tgmux2                     # the cell's name (also its GDS/LEF/Liberty name)
+sites 4                         # width in sites: the grid has 4*sites+1 columns, 0..16
+kind core                       # core (nfet/pfet rows) or tap (well and substrate ties)
+pin D0 input at 3 n1            # NAME input|output|inout at COLUMN ROW: the li1 wire
+                                #   through that node is the pin
+function Z = (S&D1) | (!S&D0)   # Liberty expression of an output over the inputs
+complement SB S                 # SB is always driven as !S (a latch's Q/QB pair)
+```
+
+Supply pins are not declared: every cell has the rails `VPWR` and `VGND` (met1, from the
+template); core cells also have the bulk pins `VPB` (nwell) and `VNB` (p-substrate).
+`#` starts a comment anywhere.
+
+## Planes
+
+Four planes follow the header, in any order, each introduced by `plane NAME`: `diff`,
+`poly`, `li1`, `met1`. A plane lists **every row of the template, top to bottom**
+(`vpwr t2 p2 p1 g n1 t1 vgnd`), one line each: the row name, spaces, then exactly
+`4*sites+1` grid characters. The grid must start at the same text column on every line of
+a plane. Column `i` lies at x = 0.115 i um; row y comes from the template.
+
+Between two row lines an indented **connector line** may stand; a `|` in it joins the
+node above to the node below (a vertical wire). Horizontally adjacent nodes of one plane
+are always joined (at 0.115 um they would overlap anyway); nodes three columns apart are
+separate wires.
+
+| plane | symbol | meaning |
+|---|---|---|
+| diff | `n` `p` | n-/p-diffusion of a transistor row. A run of one symbol in a row is a strip: x from its first to last column, widened by licon/2 + `licon.5c`; y is the template band `n` or `p` (nfet W 0.65, pfet W 1.00). |
+| diff | `N` `P` | n-tap / p-tap (tap cells only), band `N` / `P`, widened by licon/2 + `licon.7`. |
+| poly | `\|` `-` `+` | poly wire (`poly.1a` wide). Where poly crosses a strip it is a gate; a gate's loose end runs on past the band by `poly.8`. Poly must cross a strip vertically. |
+| li1 | `\|` `-` `+` | li1 wire (`li.1` wide). |
+| li1 | `x` | li1 with a licon down to what lies under it: a strip (diffusion contact) or poly (gate contact, with a poly pad by `licon.8`/`licon.8a` and the template's npc band). li1 runs on past the cut by `li.5` on two opposite sides; the compiler adds it along the wire. |
+| met1 | `\|` `-` `+` | met1 wire (`met1.1` wide). |
+| met1 | `x` | met1 with an mcon down to the li1 node under it, padded by `met1.4`/`met1.5`. |
+| any | `.` | nothing |
+
+`|`, `-` and `+` mean the same to the compiler (a node of that layer); they are there for
+the reader. Connector lines take only `|` and `.`.
+
+## Errors
+
+A malformed file stops the compiler before any output is written, with one line naming
+the file, line and column, the cell and the broken rule, and exit code 2:
+
+```
+ugfab: cells/x.stk:32:9: cell x: plane li1: symbol 'q' unknown (allowed: +-.x|)
+ugfab: cells/x.stk:32:9: cell x: licon with no diffusion, tap or poly under it
+```
+
+Design-rule faults the stick cannot see (a spacing, an area) are found by Magic's
+`drc(full)`; `ugfab stick` maps every error box back to the nearest node of the plane the
+rule belongs to and prints it in the same `file:line:col: cell: rule` form, then exits 1.
+
+## Example: tgmux2 (four sites)
+
+```
+plane li1
+vpwr  .................
+t2    ...+----------+..
+      ...|..........|..
+p2    ...x...x...x..|..
+      .......|......|..
+p1    .......x......|..
+      .......|......|..
+g     ...x...|...x..|..
+      .......|......|..
+n1    ...x...x...x..|..
+      ...|.......|..|..
+t1    ...+.......+--+..
+vgnd  .................
+```
+
+Column 7 is Z (contacts on both diffusions, joined through the gate row); the `x` at
+columns 3 and 11 of row `g` are the SB and S gate contacts; D1 runs from its p-contact at
+column 3 over track t2, down column 14 and back along t1 to its n-contact at column 11.
