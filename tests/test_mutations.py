@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from ugfab import build, layout, lefcheck, signoff
+from ugfab import build, corners, functional, layout, lefcheck, signoff
 from ugfab.tech import template
 
 STK = build.stick_path("tgmux2")
@@ -61,12 +61,16 @@ def test_only_contact_of_a_node_removed_is_caught_by_lvs(kit, tmp_path):
     assert not b.lvs.ok
 
 
-def test_d0_d1_swapped_is_caught_by_lvs(kit, tmp_path):
+def test_d0_d1_swapped_is_caught_by_lvs_and_extracted_simulation(kit, tmp_path):
+    # the pins trade places in the layout: the wires stay, their names swap
     text = STK.read_text()
     d0, d1 = re.search(r"^pin D0 .*$", text, re.M)[0], re.search(r"^pin D1 .*$", text, re.M)[0]
     text = text.replace(d0, "@@").replace(d1, d0.replace("D0", "D1")).replace("@@", d1.replace("D1", "D0"))
     b = build.build(_write(tmp_path, text), tmp_path / "out")
     assert not b.lvs.ok
+    rep = functional.functional("tgmux2", [corners.FUNCTIONAL_CORNERS[0]], tmp_path / "sim", pex=b.pex_spice)
+    assert not rep.ok
+    assert len(rep.corners[0].failures) >= 4, rep.text()
 
 
 def test_lef_pin_moved_off_its_shape_is_caught(built, tmp_path):
@@ -82,3 +86,13 @@ def test_lef_pin_moved_off_its_shape_is_caught(built, tmp_path):
     assert any("pin S" in e and "off the pin" in e for e in errs), errs
     assert lefcheck.differences(bad, b.lef)
     assert template()["pins"]["layer"] == "li1"
+
+
+def test_liberty_delay_halved_is_caught(tmp_path):
+    from ugfab import char, views
+    src = views.view_dir("tgmux2") / "tgmux2__tt_025C_1v80.lib"
+    text = src.read_text()
+    m = re.search(r'cell_rise \("\w+"\) \{.*?values\("([-\d.e]+)', text, re.S)
+    bad = tmp_path / src.name
+    bad.write_text(text[:m.start(1)] + repr(float(m[1]) / 2) + text[m.end(1):])
+    assert char.compare_liberty(src, bad)

@@ -25,7 +25,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners, liberty, spicebench
+from . import corners as _corners, liberty, spicebench
 from .kit import UgfabError
 from .spicebench import Dut, node
 from .tech import ROOT
@@ -78,7 +78,7 @@ class Arc:
 @dataclass
 class CornerResult:
     cell: str
-    corner: corners.Corner
+    corner: _corners.Corner
     slews: tuple
     loads: tuple
     arcs: list
@@ -163,7 +163,7 @@ def _moving(d: Dut, pin: str) -> dict[str, bool]:
     return m
 
 
-def deck(d: Dut, c: corners.Corner, slews, loads, exps: list[Experiment],
+def deck(d: Dut, c: _corners.Corner, slews, loads, exps: list[Experiment],
          caps: bool = True, leakage: bool = True) -> str:
     vdd = c.vdd
     lo, mid, hi = SLEW_LOW * vdd, DELAY_AT * vdd, SLEW_HIGH * vdd
@@ -249,7 +249,7 @@ def _index(value: float, grid, scale: float) -> int:
     raise UgfabError(f"characterisation: result for {value:g} is on no grid point")
 
 
-def simulate(d: Dut, c: corners.Corner, rundir: Path, slews=SLEWS, loads=LOADS,
+def simulate(d: Dut, c: _corners.Corner, rundir: Path, slews=SLEWS, loads=LOADS,
              pins: list[str] | None = None, caps: bool = True, leakage: bool = True) -> CornerResult:
     t0 = time.monotonic()
     exps = experiments(d, pins)
@@ -338,7 +338,9 @@ def liberty_text(d: Dut, r: CornerResult) -> str:
 Our own ngspice runs (ngspice, models {c.process} from the kit's combined sky130.lib.spice,
 {c.temp:g} C, {c.vdd:.2f} V) on the Magic extraction with parasitic C.
 Inputs are ideal linear ramps: a 20-80 % slew s is a 0-100 % ramp of s/{SLEW_HIGH - SLEW_LOW:g}.
-Table entries are the worst over every state of the other inputs that sensitises the arc.""")
+Table entries are the worst over every state of the other inputs that sensitises the arc.
+Inputs are driven by ideal sources: for a pass-gate path the driver's own resistance,
+which is in series with the gate, is not in these tables.""")
     w.open("library", f'"{library_name(c.name)}"')
     w.cattr("technology", '"cmos"')
     w.attr("delay_model", "table_lookup", True)
@@ -440,11 +442,11 @@ def fmt_v(v: float) -> str:
 
 # ----------------------------------------------------------------------------- API
 
-def characterise(cell: str, corners_: list[str], outdir: Path, jobs: int = 2,
+def characterise(cell: str, corners: list[str], outdir: Path, jobs: int = 2,
                  workdir: Path | None = None, pex: Path | None = None) -> list[Path]:
     """Write <cell>__<corner>.lib into outdir for each corner; returns the paths.
     Simulation files go to workdir (default build/char/<cell>)."""
-    cs = [corners.parse(n) for n in corners_]
+    cs = [_corners.parse(n) for n in corners]
     if not cs:
         raise UgfabError("corners: empty list")
     work = Path(workdir) if workdir else DEFAULT_WORK / cell
@@ -476,22 +478,37 @@ CHECK_LOAD = math.sqrt(REF_LOAD * LOADS[LOADS.index(REF_LOAD) + 1])
 CHECK_REL, CHECK_ABS = 0.05, 0.002       # 5 % or 2 ps, whichever is larger
 
 
+def resimulate_arc(cell: str, corner: str, workdir: Path, pin: str = CHECK_ARC[0],
+                   out: str = CHECK_ARC[1], slew: float = CHECK_SLEW, load: float = CHECK_LOAD,
+                   pex: Path | None = None) -> dict[str, float]:
+    """One arc's four table quantities (ns) simulated at one (slew, load), with the same
+    bench, states and worst-case rule as the tables."""
+    c = _corners.parse(corner)
+    d = spicebench.dut(cell, Path(workdir), pex)
+    r = simulate(d, c, Path(workdir) / f"interp_{c.name}", (slew,), (load,), [pin], False, False)
+    arc = next(a for a in r.arcs if a.pin == pin and a.out == out)
+    return {name: arc.tables[name][0][0] for name in liberty.TABLES}
+
+
+def interpolation_misses(lib: Path, cell: str, simulated: dict[str, float], pin: str = CHECK_ARC[0],
+                         out: str = CHECK_ARC[1], slew: float = CHECK_SLEW,
+                         load: float = CHECK_LOAD) -> list[str]:
+    """Each simulated quantity against the bilinear interpolation of lib's table."""
+    tables = liberty.arc_tables(liberty.read(lib), cell, out, pin)
+    misses = []
+    for name, sim in simulated.items():
+        lut = tables[name].at(slew, load)
+        if abs(sim - lut) > max(CHECK_REL * abs(sim), CHECK_ABS):
+            misses.append(f"{Path(lib).name}: {pin}->{out} {name} at {slew:.4g} ns, {load:.4g} pF: "
+                          f"simulated {sim:.5f} ns, table {lut:.5f} ns")
+    return misses
+
+
 def check_interpolation(lib: Path, cell: str, corner: str, workdir: Path,
                         pin: str = CHECK_ARC[0], out: str = CHECK_ARC[1],
                         slew: float = CHECK_SLEW, load: float = CHECK_LOAD,
                         pex: Path | None = None) -> list[str]:
     """Re-simulate one arc at (slew, load) between table points and compare every table
-    of that arc with its bilinear interpolation. Returns the misses."""
-    c = corners.parse(corner)
-    tables = liberty.arc_tables(liberty.read(lib), cell, out, pin)
-    d = spicebench.dut(cell, Path(workdir), pex)
-    r = simulate(d, c, Path(workdir) / f"interp_{c.name}", (slew,), (load,), [pin], False, False)
-    arc = next(a for a in r.arcs if a.pin == pin and a.out == out)
-    misses = []
-    for name in liberty.TABLES:
-        sim = arc.tables[name][0][0]
-        lut = tables[name].at(slew, load)
-        if abs(sim - lut) > max(CHECK_REL * abs(sim), CHECK_ABS):
-            misses.append(f"{cell} {pin}->{out} {name} at {slew:.4g} ns, {load:.4g} pF: "
-                          f"simulated {sim:.5f} ns, table {lut:.5f} ns")
-    return misses
+    of that arc with its bilinear interpolation (5 % or 2 ps). Returns the misses."""
+    sim = resimulate_arc(cell, corner, workdir, pin, out, slew, load, pex)
+    return interpolation_misses(lib, cell, sim, pin, out, slew, load)

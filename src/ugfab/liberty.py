@@ -7,7 +7,6 @@ The reader covers what Liberty files of standard-cell libraries use: groups
 """
 from __future__ import annotations
 
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -282,6 +281,9 @@ def compare(a: Group, b: Group) -> list[str]:
 
 def compare_files(committed: Path, regenerated: Path) -> list[str]:
     return compare(read(committed), read(regenerated))
+
+
+compare_liberty = compare_files
 
 
 # ----------------------------------------------------------------------------- functions

@@ -36,7 +36,7 @@ OPTIONS = ".option method=gear reltol=1e-4"
 class Dut:
     cell: str
     stick: stick.Stick
-    pex: Path
+    pex: Path                 # Path() for a logical-only Dut
     ports: list[str]
 
     @property
@@ -69,6 +69,11 @@ def subckt_ports(netlist: Path, cell: str) -> list[str]:
     if not m:
         raise UgfabError(f"{netlist}: no .subckt {cell}")
     return [w for w in m[1].split() if "=" not in w]
+
+
+def logical(cell: str) -> Dut:
+    """The cell's pins, function and complements only (no netlist): for views and vectors."""
+    return Dut(cell, stick.parse(build.stick_path(cell)), Path(), [])
 
 
 def dut(cell: str, workdir: Path, pex: Path | None = None) -> Dut:
