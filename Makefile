@@ -16,7 +16,7 @@ all: setup
 	$(VENV)/bin/ugfab all -j $(JOBS)
 
 test: setup
-	$(PY) -m pytest -n $(JOBS) -rs -p no:cacheprovider tests
+	$(PY) -m pytest -n $(JOBS) --dist loadfile -rs -p no:cacheprovider tests
 
 views: setup
 	$(VENV)/bin/ugfab views -j $(JOBS)

@@ -31,3 +31,12 @@ def test_lone_core_cell_shows_the_tap_faults(kit, tmp_path):
     res = signoff.drc_array("lone", [[CORE[0]]], tmp_path, with_klayout=False)
     rules = {b.why.rsplit("(", 1)[-1].rstrip(")") for b in res.magic}
     assert {"nwell.4", "LU.2", "LU.3"} <= rules
+
+
+def test_rows_shared_with_kit_cells(kit, tmp_path):
+    """Our cells share rows with sky130_fd_sc_hd: kit cells beside ours and across the
+    shared rails from our tap and tgmux2, as a placer mixes them."""
+    k = "sky130_fd_sc_hd__"
+    rows = [["tap", "tgmux2", k + "inv_1", k + "mux2_1", "tgmux2", "tap"],
+            [k + "inv_1", k + "mux2_1", "tap", "tgmux2", k + "inv_1", "tap"]]
+    _clean(signoff.drc_array("mixed", rows, tmp_path))

@@ -22,7 +22,6 @@ from .tech import ROOT, template
 
 FLOW_DIR = ROOT / "flow"
 VIEWS = ROOT / "views"
-PLATFORM = "sky130hd"
 # OpenSTA exits 0 on an unknown cell (198, black box) or an unknown pin (201, left
 # unconnected); either means the timing read is not of the netlist that was written.
 STA_WARNINGS = ("Warning 198", "Warning 201")
@@ -183,7 +182,9 @@ def run_block(verilog: Path, top: str, workdir: Path, libs: list[Path],
     t0 = time.monotonic()
     proc = _run(cmd, workdir, workdir / "orfs.log", env)
     seconds = time.monotonic() - t0
-    sub = f"{PLATFORM}/{top}/base"
+    # ORFS files its outputs under <kind>/<platform>/<design>/<variant>; config.mk names the platform
+    found = sorted(orfs.glob(f"results/*/{top}/base"))
+    sub = found[0].relative_to(orfs / "results") if found else Path("missing")
     blk = Block(top, workdir, orfs / "results" / sub, orfs / "logs" / sub, orfs / "reports" / sub,
                 builds, taps[0], seconds)
     if proc.returncode != 0 or not blk.gds.exists():
@@ -341,10 +342,40 @@ def schematic(pwr_verilog: Path, ours: list[str], out: Path) -> Path:
 
 # --------------------------------------------------------------------------- sign-off
 
+# sky130 layer numbers of li1 and met1..met5; pin shapes are datatype 16, drawn 20
+ROUTING_LAYERS = (67, 68, 69, 70, 71, 72)
+PIN, DRAWN = 16, 20
+
+
+def pins_drawn(gds: Path, out: Path) -> tuple[Path, float]:
+    """A copy of the GDS with every pin shape also drawn. ORFS writes the block's IO pins
+    on datatype 16 alone, partly beyond their wires; Magic reads pin shapes as metal but
+    the KLayout deck reads only datatype 20, so without the copy it would not check the
+    metal a parent connects to. Returns the copy and the pin area (um^2) not drawn before."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    added = 0.0
+    for num in ROUTING_LAYERS:
+        pin, drawn = ly.find_layer(num, PIN), ly.find_layer(num, DRAWN)
+        if pin is None:
+            continue
+        if drawn is None:
+            drawn = ly.layer(num, DRAWN)
+        added += (kdb.Region(top.begin_shapes_rec(pin)) - kdb.Region(top.begin_shapes_rec(drawn))).area()
+        for cell in ly.each_cell():
+            cell.shapes(drawn).insert(cell.shapes(pin))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(out))
+    return out, added * ly.dbu ** 2
+
+
 @dataclass
 class BlockSignoff:
     magic_drc: list = field(default_factory=list)
     klayout: kdrc.KlayoutDrc | None = None
+    pin_area_added: float = 0.0                  # um^2 of pin shapes drawn for KLayout
     lvs: lvs.LvsResult | None = None
     seconds: dict = field(default_factory=dict)
 
@@ -357,12 +388,12 @@ def signoff(blk: Block, workdir: Path) -> BlockSignoff:
     r.magic_drc = magic.drc(blk.gds, blk.top, workdir / "drc")
     r.seconds["magic_drc"] = time.monotonic() - t
     t = time.monotonic()
-    r.klayout = kdrc.run(blk.gds, blk.top, workdir / "kdrc")
+    gds, r.pin_area_added = pins_drawn(blk.gds, workdir / "kdrc" / f"{blk.top}_pins_drawn.gds")
+    r.klayout = kdrc.run(gds, blk.top, workdir / "kdrc")
     r.seconds["klayout_drc"] = time.monotonic() - t
     t = time.monotonic()
     layout = magic.extract(blk.gds, blk.top, workdir / "lvs", "lvs")
-    ours = [c for c in blk.cells]
-    sch = schematic(power_netlist(blk, workdir / "lvs"), ours, workdir / "lvs" / f"{blk.top}_sch.spice")
+    sch = schematic(power_netlist(blk, workdir / "lvs"), list(blk.cells), workdir / "lvs" / f"{blk.top}_sch.spice")
     r.lvs = lvs.lvs(layout, sch, blk.top, workdir / "lvs")
     r.seconds["lvs"] = time.monotonic() - t
     return r

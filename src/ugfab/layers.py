@@ -14,6 +14,7 @@ PSDM = (94, 20)
 HVTP = (78, 44)
 AREAID_SC = (81, 4)
 PR_BOUNDARY = (235, 4)
+KIT_BOUNDARY = (236, 0)  # what sky130_fd_sc_hd's own GDS marks its cell boundary with
 
 # pin shapes (datatype 16) and their text labels (datatype 5)
 PIN = {"li1": (67, 16), "met1": (68, 16), "nwell": (64, 16), "pwell": (122, 16)}

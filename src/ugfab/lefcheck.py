@@ -75,13 +75,16 @@ def _net_regions(gds: Path, cell: str, label: str, label_layer) -> dict[str, kdb
     c = ly.cell(cell)
     reg = {n: kdb.Region(c.begin_shapes_rec(ly.layer(*lay))).merged()
            for n, lay in (("li1", L.LI1), ("met1", L.MET1), ("mcon", L.MCON))}
-    spots = kdb.Region()
-    for li in (ly.layer(*label_layer), ly.layer(*L.PIN["li1"]), ly.layer(*L.PIN["met1"])):
+    # a label names the shape of its own layer only: a met1 wire passing over an li1
+    # label's spot belongs to another net
+    spots = {"li1": kdb.Region(), "met1": kdb.Region()}
+    for lname, li in (("li1", ly.layer(*label_layer)), ("li1", ly.layer(*L.PIN["li1"])),
+                      ("met1", ly.layer(*L.LABEL["met1"])), ("met1", ly.layer(*L.PIN["met1"]))):
         for s in c.shapes(li).each():
             if s.is_text() and s.text.string == label:
                 p = s.text.trans.disp
-                spots.insert(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
-    net = {"li1": reg["li1"].interacting(spots), "met1": reg["met1"].interacting(spots)}
+                spots[lname].insert(kdb.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
+    net = {k: reg[k].interacting(spots[k]) for k in spots}
     for _ in range(4):  # li1 <-> met1 through mcon, until nothing grows
         cuts_li = reg["mcon"].interacting(net["li1"])
         cuts_m1 = reg["mcon"].interacting(net["met1"])
@@ -133,11 +136,9 @@ def check(lef_path: Path, gds: Path, cell: str, width_um: float, kind: str,
             if not (box - net[layer]).is_empty():
                 errs.append(f"{cell}: pin {name} RECT {' '.join(f'{v:.3f}' for v in xy)} on {layer} "
                             f"lies off the pin's drawn shapes")
-        # the router lands on a pin from a met1 track: an mcon must fit on one
-        li_rects = [xy for layer, *xy in p.rects if layer == T["pins"]["layer"]]
-        if not any(any(nm(x0) <= nm(x1) - 2 * half and nm(y0) <= nm(t) - half and nm(t) + half <= nm(y1)
-                       for t in T["pins"]["tracks"]) for x0, y0, x1, y1 in li_rects):
-            errs.append(f"{cell}: pin {name} holds no mcon on any met1 track {T['pins']['tracks']}")
+        if not any(layer == "met1" for layer, *_ in p.rects) and not _reachable(p, net, gds, cell, T, R):
+            errs.append(f"{cell}: pin {name}: no mcon fits on a met1 track {T['pins']['tracks']} "
+                        f"clear of the cell's own met1: the router cannot land on it")
     extra = set(m.pins) - set(signal_pins) - set(rails) - set(T["pins"]["bulk"])
     if extra:
         errs.append(f"{cell}: unexpected pins {sorted(extra)}")
@@ -155,3 +156,26 @@ def differences(committed: Path, regenerated: Path) -> list[str]:
     return out
 
 
+
+
+def _reachable(pin: LefPin, net: dict, gds: Path, cell: str, T: dict, R) -> bool:
+    """Whether the router can drop an mcon on the pin's li1 from a met1 track: the landing
+    pad (mcon with met1.4/met1.5) must keep met1.2 from every met1 of other nets."""
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    m1 = kdb.Region(ly.cell(cell).begin_shapes_rec(ly.layer(*L.MET1))).merged()
+    others = (m1 - net["met1"]).sized(nm(R.m1_space))
+    half, ex, ey = nm(R.mcon_size) // 2, nm(R.m1_mcon_encl), nm(R.m1_mcon_encl_dir)
+    for layer, *xy in pin.rects:
+        if layer != T["pins"]["layer"]:
+            continue
+        x0, y0, x1, y1 = (nm(v) for v in xy)
+        for t in (nm(v) for v in T["pins"]["tracks"]):
+            if not (y0 <= t - half and t + half <= y1):
+                continue
+            for x in range(x0 + half, x1 - half + 1, 5):
+                for ax, ay in ((ex, ey), (ey, ex)):  # the via pad either way round
+                    pad = kdb.Region(kdb.Box(x - half - ax, t - half - ay, x + half + ax, t + half + ay))
+                    if (pad & others).is_empty():
+                        return True
+    return False

@@ -8,6 +8,7 @@ because the pfet band lies under the kit row's hvtp.
 """
 from __future__ import annotations
 
+import inspect
 import io
 import re
 from pathlib import Path
@@ -32,11 +33,20 @@ PFET = h.ExternalModule(
     port_list=[h.Inout(name="d"), h.Inout(name="g"), h.Inout(name="s"), h.Inout(name="b")],
     paramtype=MosParams)
 
+DOCS: dict[str, str] = {}
+
+
+def cell(cls):
+    """h.module, keeping the class docstring (the cell's description) for the datasheet."""
+    DOCS[cls.__name__] = inspect.cleandoc(cls.__doc__ or "")
+    return h.module(cls)
+
+
 # device widths follow the template's diffusion bands (cells/template.toml [bands])
 WN, WP, L = 0.65, 1.00, 0.15
 
 
-@h.module
+@cell
 class tgmux2:
     """Transmission-gate 2:1 mux, Z = S ? D1 : D0.
 
@@ -58,7 +68,7 @@ class tgmux2:
     p1 = PFET(MosParams(w=WP, l=L))(d=D1, g=SB, s=Z, b=VPB)
 
 
-@h.module
+@cell
 class tap:
     """Well and substrate tie: VPWR to the nwell, VGND to the p-substrate. No devices."""
     VGND, VPWR = h.Inout(), h.Inout()

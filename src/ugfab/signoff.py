@@ -5,7 +5,8 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, kdrc, layout, magic, stick, tile
+from . import build, kdrc, kit, layout, magic, stick, tile
+from .kit import UgfabError
 from .tech import template
 
 TAP = "tap"
@@ -28,12 +29,30 @@ class ArrayDrc:
     klayout: kdrc.KlayoutDrc | None
 
 
+KIT_PREFIX = "sky130_fd_sc_hd__"
+
+
+def kit_cells(names: list[str]) -> dict:
+    """Kit cells by name, with the cells they reference, read from the kit's GDS."""
+    import gdstk
+    lib = gdstk.read_gds(str(kit.hd_gds()))
+    by_name = {c.name: c for c in lib.cells}
+    missing = [n for n in names if n not in by_name]
+    if missing:
+        raise UgfabError(f"kit cells not in {kit.hd_gds().name}: {', '.join(missing)}")
+    return {n: by_name[n] for n in names}
+
+
 def array_gds(name: str, rows: list[list[str]], workdir: Path, cells: dict | None = None) -> Path:
+    """Rows of our cells and, by their full names, kit cells."""
     names = sorted({c for row in rows for c in row})
-    cells = cells or build.gds_cells(names)
+    if cells is None:
+        ours = [n for n in names if not n.startswith(KIT_PREFIX)]
+        cells = {**build.gds_cells(ours), **kit_cells([n for n in names if n.startswith(KIT_PREFIX)])}
     top = tile.tile(name, rows, cells, template()["site"]["height"])
     gds = workdir.resolve() / f"{name}.gds"
-    layout.write_gds([cells[n] for n in names] + [top], gds)
+    every = {c.name: c for n in names for c in [cells[n], *cells[n].dependencies(True)]}
+    layout.write_gds(list(every.values()) + [top], gds)
     return gds
 
 

@@ -15,6 +15,7 @@ from .kit import UgfabError
 from .tech import rules, template
 
 PLANES = ("diff", "poly", "li1", "met1")
+CLIPPED = {L.DIFF, L.TAP, L.POLY, L.LICON1, L.LI1, L.MCON, L.MET1}
 SYMBOLS = {
     "diff": set(".npNP"),
     "poly": set(".|-+"),
@@ -271,8 +272,12 @@ class Geometry:
     origin: dict = field(default_factory=dict)       # (plane, i, r) -> (line, col) for error mapping
 
     def add(self, layer, rect):
-        x0, y0, x1, y1 = rect
-        self.shapes.setdefault(layer, []).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+        x0, y0, x1, y1 = min(rect[0], rect[2]), min(rect[1], rect[3]), max(rect[0], rect[2]), max(rect[1], rect[3])
+        if layer in CLIPPED:
+            # drawn layers stop at the cell edge, so a wire on the edge column meets its
+            # neighbour's flush (rails) instead of overlapping into it
+            x0, x1 = max(x0, 0), min(x1, self.stick.width)
+        self.shapes.setdefault(layer, []).append((x0, y0, x1, y1))
 
     def nearest_source(self, x_um: float, y_um: float, plane: str | None = None) -> tuple[int, int]:
         """The stick line and column closest to a point of the layout (for DRC reports),
@@ -415,17 +420,23 @@ def compile_stick(st: Stick) -> Geometry:
     m1 = st.planes["met1"]
     wires(m1, nm(R.m1_width), L.MET1)
     half_mcon = nm(R.mcon_size) // 2
+    site = nm(T["site"]["width"])
+    rail_rows = {0, len(ys) - 1}  # the template lists vpwr first and vgnd last
     for (i, r), n in m1.nodes.items():
         if n.char != "x":
             continue
         if (i, r) not in li.nodes:
             raise st.err(n.line, n.col, "mcon with no li1 under it")
         x, y = X(i), ys[r]
+        if r in rail_rows and (x - site // 2) % site:
+            raise st.err(n.line, n.col, "mcon on a rail off a site centre: a kit cell across the rail "
+                                        f"puts its own rail mcons there ({R.id('mcon_space')})")
         cut = (x - half_mcon, y - half_mcon, x + half_mcon, y + half_mcon)
         g.add(L.MCON, cut)
+        # met1.5 taken across the row: a pad wider than its wire would leave notches
+        # beside wires that turn a column away
         e0, e1 = nm(R.m1_mcon_encl), nm(R.m1_mcon_encl_dir)
-        ex, ey = (e1, e0) if horizontal(m1, i, r) and not (up(m1, i, r) or down(m1, i, r)) else (e0, e1)
-        g.add(L.MET1, (cut[0] - ex, cut[1] - ey, cut[2] + ex, cut[3] + ey))
+        g.add(L.MET1, (cut[0] - e0, cut[1] - e1, cut[2] + e0, cut[3] + e1))
 
     # the template's share of every cell: rails, wells, implants, markers
     rw = nm(T["rails"]["width"]) // 2

@@ -9,7 +9,7 @@ from .kit import UgfabError
 
 def boundary_width(cell: gdstk.Cell) -> float:
     for p in cell.polygons:
-        if (p.layer, p.datatype) == L.PR_BOUNDARY:
+        if (p.layer, p.datatype) in (L.PR_BOUNDARY, L.KIT_BOUNDARY):
             (x0, _), (x1, _) = p.bounding_box()
             return x1 - x0
     raise UgfabError(f"cell {cell.name}: no prBoundary ({L.PR_BOUNDARY[0]}/{L.PR_BOUNDARY[1]})")

@@ -27,10 +27,11 @@ def write_views(cell: str, outdir: Path | None = None, jobs: int = 2, liberty: b
     shutil.copyfile(b.lef, written[0])
     written[1].write_text(netlist.cdl([cell]))
     if liberty and b.geometry.stick.pins:
-        from . import char, corners, verilog
+        from . import char, corners, datasheet, verilog
         libs = char.characterise(cell, list(corners.LIBERTY_CORNERS), out, jobs=jobs)
         written += libs
         written.append(verilog.write(cell, out))
+        written.append(datasheet.write(cell, out, out))
     shutil.rmtree(out / "_build")
     return written
 
@@ -40,7 +41,7 @@ def compare(cell: str, regenerated: Path) -> list[str]:
     from . import lefcheck
     committed = view_dir(cell)
     out: list[str] = []
-    for name in (f"{cell}.lef", f"{cell}.cdl", f"{cell}.v"):
+    for name in (f"{cell}.lef", f"{cell}.cdl", f"{cell}.v", f"{cell}.md"):
         a, b = committed / name, regenerated / name
         if not b.exists() and not a.exists():
             continue

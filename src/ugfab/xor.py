@@ -24,10 +24,8 @@ from . import layers as L
 # 0.94-0.98, a different kit cell at most 0.69. 0.90 sits between with margin both ways.
 THRESHOLD = 0.90
 
-# the kit GDS marks its cell boundary on 236/0, not on the .lyp's prBoundary 235/4
-KIT_BOUNDARY = (236, 0)
 _ALIGN = ("diff", "tap", "poly")
-_FALLBACK = (KIT_BOUNDARY, L.PR_BOUNDARY, L.LI1)
+_FALLBACK = (L.KIT_BOUNDARY, L.PR_BOUNDARY, L.LI1)
 _ORIENT = {t.to_s().split()[0]: t for t in (kdb.Trans(r % 4, r >= 4, 0, 0) for r in range(8))}
 
 

@@ -1,0 +1,53 @@
+"""Issue 2, check 6 (first half): OpenSTA reads each of our Liberty files and times a
+netlist of our cells with kit cells around them, with no unknown cell or pin."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from ugfab import corners, flow
+
+CASES = Path(__file__).parent / "cases" / "block"
+CHAIN = CASES / "chain.v"
+THROUGH = ["m0/Z", "m1/Z"]
+
+
+def chain_libs(corner: str) -> list[Path]:
+    ours = flow.liberty("tgmux2", corner)
+    assert ours.exists(), f"{ours} missing: the Liberty views of check 4 come first"
+    return [flow.kit_liberty_for(corner), ours]
+
+
+@pytest.mark.parametrize("corner", corners.LIBERTY_CORNERS)
+def test_chain_times_through_tgmux2(kit, corner, tmp_path):
+    r = flow.sta(CHAIN, "chain", chain_libs(corner), tmp_path, THROUGH, name=corner)
+    log = r.log.read_text()
+    for w in flow.STA_WARNINGS:
+        assert w not in log, f"{corner}: {w} in {r.log}"
+    assert r.ok, f"{corner}: {r.why} ({r.log})"
+    # m1/Z lies after m0's Z -> m1's D0 -> Z arc, so its arrival includes a tgmux2 delay
+    (m0r, m0f), (m1r, m1f) = r.arrivals["m0/Z"], r.arrivals["m1/Z"]
+    assert m1r > m0r and m1f > m0f, r.arrivals
+
+
+def test_misspelled_pin_is_caught(kit, tmp_path):
+    corner = corners.LIBERTY_CORNERS[0]
+    r = flow.sta(CASES / "chain_badpin.v", "chain", chain_libs(corner), tmp_path, THROUGH)
+    assert not r.ok
+    assert r.why.startswith("Warning 201") and "SBB" in r.why, r.why
+
+
+def test_unknown_cell_is_caught(kit, tmp_path):
+    corner = corners.LIBERTY_CORNERS[0]
+    bad = tmp_path / "chain_badcell.v"
+    bad.write_text(CHAIN.read_text().replace("tgmux2 m1", "tgmux3 m1"))
+    r = flow.sta(bad, "chain", chain_libs(corner), tmp_path, ["m0/Z"])
+    assert not r.ok
+    assert r.why.startswith("Warning 198") and "tgmux3" in r.why, r.why
+
+
+def test_kit_liberty_stands_in_by_nearest_temperature(kit):
+    assert flow.kit_liberty_for("tt_025C_1v80").name == "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    # the kit has no 125 C slow corner at 1.60 V
+    assert flow.kit_liberty_for("ss_125C_1v60").name == "sky130_fd_sc_hd__ss_100C_1v60.lib"
