@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ugfab import corners, flow, lvs
+from ugfab import corners, flow, lvs, tech
 
 CASES = Path(__file__).parent / "cases" / "block"
 TOP = "mux8"
@@ -17,7 +17,7 @@ TOP = "mux8"
 @pytest.fixture(scope="module")
 def block(kit, tmp_path_factory):
     work = tmp_path_factory.mktemp("block")
-    lib = flow.liberty("tgmux2", corners.LIBERTY_CORNERS[0])
+    lib = tech.liberty_path("tgmux2", corners.LIBERTY_CORNERS[0])
     assert lib.exists(), f"{lib} missing: the Liberty views of check 4 come first"
     return flow.run_block(CASES / f"{TOP}.v", TOP, work, [lib])
 

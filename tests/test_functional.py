@@ -4,15 +4,11 @@ combination and every single-input transition, within 10 % of the rails."""
 from __future__ import annotations
 
 import itertools
-import re
 
-import pytest
-
-from ugfab import corners, functional, magic, spicebench, verilog
-from ugfab.build import build, stick_path
+from ugfab import corners, functional, spicebench, tech
 
 CELL = "tgmux2"
-MODEL = verilog.view_dir(CELL) / f"{CELL}.v"
+MODEL = tech.view_dir(CELL) / f"{CELL}.v"
 
 
 def test_vectors_take_every_single_input_transition_once():

@@ -9,18 +9,16 @@ Each comparison is also shown to fail on a damaged copy."""
 from __future__ import annotations
 
 import re
-import shutil
-from pathlib import Path
 
 import pytest
 
-from ugfab import char, corners, liberty, spicebench, stick, verilog
+from ugfab import char, corners, liberty, spicebench, stick, tech, verilog
 from ugfab.build import stick_path
 from ugfab.kit import UgfabError
 
 CELL = "tgmux2"
-VIEWS = verilog.view_dir(CELL)
-LIBS = {c: verilog.lib_path(CELL, c) for c in corners.LIBERTY_CORNERS}
+VIEWS = tech.view_dir(CELL)
+LIBS = {c: tech.liberty_path(CELL, c) for c in corners.LIBERTY_CORNERS}
 VFILE = VIEWS / f"{CELL}.v"
 
 
@@ -31,6 +29,19 @@ def _halve_first_value(text: str, related: str, table: str) -> str:
     m = re.compile(r'values\("([0-9.]+)').search(text, at)
     v = float(m[1])
     return text[:m.start(1)] + f"{v / 2:.10f}" + text[m.end(1):]
+
+
+def _halve_ref_entry(src, table: str, out) -> float:
+    """Write src with the D0 -> Z entry of one table at the reference point halved;
+    return the original value."""
+    text = src.read_text()
+    tabs = liberty.arc_tables(liberty.read(src), CELL, "Z", "D0")
+    i, j = char.SLEWS.index(char.REF_SLEW), char.LOADS.index(char.REF_LOAD)
+    v = tabs[table].values[i][j]
+    start = text.index(f"{table} (", text.index('related_pin : "D0"'))
+    k = text.index(liberty.fmt(v), start)
+    out.write_text(text[:k] + liberty.fmt(v / 2) + text[k + len(liberty.fmt(v)):])
+    return v
 
 
 # ----------------------------------------------------------------------------- no kit needed
@@ -134,14 +145,7 @@ def test_committed_verilog_equals_regenerated(tmp_path):
 def test_verilog_delays_come_from_the_liberty(tmp_path):
     lib = tmp_path / "half.lib"
     src = LIBS[verilog.REF_CORNER]
-    text = src.read_text()
-    # halve the D0 -> Z cell_rise entry at the reference point
-    tabs = liberty.arc_tables(liberty.read(src), CELL, "Z", "D0")
-    i, j = char.SLEWS.index(char.REF_SLEW), char.LOADS.index(char.REF_LOAD)
-    v = tabs["cell_rise"].values[i][j]
-    start = text.index("cell_rise (", text.index('related_pin : "D0"'))
-    k = text.index(liberty.fmt(v), start)
-    lib.write_text(text[:k] + liberty.fmt(v / 2) + text[k + len(liberty.fmt(v)):])
+    v = _halve_ref_entry(src, "cell_rise", lib)
     regen = verilog.verilog_text(CELL, lib)
     assert f"(D0 +=> Z) = ({v / 2:.3f}," in regen
     assert f"(D0 +=> Z) = ({v:.3f}," in VFILE.read_text()
@@ -165,12 +169,12 @@ def regenerated(kit, tmp_path_factory):
 
 @pytest.mark.parametrize("corner", corners.LIBERTY_CORNERS)
 def test_committed_liberty_matches_regenerated(regenerated, corner):
-    fresh = verilog.lib_path(CELL, corner, regenerated)
+    fresh = tech.liberty_path(CELL, corner, regenerated)
     assert char.compare_liberty(LIBS[corner], fresh) == []
 
 
 def test_committed_verilog_matches_fresh_liberty(regenerated, tmp_path):
-    regen = verilog.write_verilog(CELL, verilog.lib_path(CELL, verilog.REF_CORNER, regenerated),
+    regen = verilog.write_verilog(CELL, tech.liberty_path(CELL, verilog.REF_CORNER, regenerated),
                                   tmp_path / VFILE.name)
     assert verilog.compare_verilog(VFILE, regen) == []
 
@@ -194,14 +198,8 @@ def test_table_interpolation_matches_resimulation(resimulated, corner):
 def test_interpolation_check_catches_a_halved_delay(resimulated, tmp_path):
     corner = corners.LIBERTY_CORNERS[0]
     src = LIBS[corner]
-    text = src.read_text()
-    # halve the D0 -> Z cell_fall entry at a corner of the check point's grid cell
-    tabs = liberty.arc_tables(liberty.read(src), CELL, "Z", "D0")
-    i, j = char.SLEWS.index(char.REF_SLEW), char.LOADS.index(char.REF_LOAD)
-    v = tabs["cell_fall"].values[i][j]
-    start = text.index("cell_fall (", text.index('related_pin : "D0"'))
-    k = text.index(liberty.fmt(v), start)
+    # the reference point is a corner of the check point's grid cell
     bad = tmp_path / src.name
-    bad.write_text(text[:k] + liberty.fmt(v / 2) + text[k + len(liberty.fmt(v)):])
+    _halve_ref_entry(src, "cell_fall", bad)
     miss = char.interpolation_misses(bad, CELL, resimulated[corner])
     assert len(miss) == 1 and "cell_fall" in miss[0], miss

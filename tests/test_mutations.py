@@ -2,8 +2,6 @@
 import re
 from pathlib import Path
 
-import pytest
-
 from ugfab import build, corners, functional, layout, lefcheck, signoff
 from ugfab.tech import template
 

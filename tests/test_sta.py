@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ugfab import corners, flow
+from ugfab import corners, flow, tech
 
 CASES = Path(__file__).parent / "cases" / "block"
 CHAIN = CASES / "chain.v"
@@ -14,7 +14,7 @@ THROUGH = ["m0/Z", "m1/Z"]
 
 
 def chain_libs(corner: str) -> list[Path]:
-    ours = flow.liberty("tgmux2", corner)
+    ours = tech.liberty_path("tgmux2", corner)
     assert ours.exists(), f"{ours} missing: the Liberty views of check 4 come first"
     return [flow.kit_liberty_for(corner), ours]
 
@@ -33,7 +33,9 @@ def test_chain_times_through_tgmux2(kit, corner, tmp_path):
 
 def test_misspelled_pin_is_caught(kit, tmp_path):
     corner = corners.LIBERTY_CORNERS[0]
-    r = flow.sta(CASES / "chain_badpin.v", "chain", chain_libs(corner), tmp_path, THROUGH)
+    bad = tmp_path / "chain_badpin.v"
+    bad.write_text(CHAIN.read_text().replace(".SB(sb), .Z(y)", ".SBB(sb), .Z(y)"))
+    r = flow.sta(bad, "chain", chain_libs(corner), tmp_path, THROUGH)
     assert not r.ok
     assert r.why.startswith("Warning 201") and "SBB" in r.why, r.why
 

@@ -5,7 +5,7 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import layout, lvs, magic, netlist, stick, tile
+from . import layout, lvs, magic, netlist, stick
 from .kit import UgfabError
 from .tech import CELLS, ROOT, template
 

@@ -182,7 +182,7 @@ def deck(d: Dut, c: _corners.Corner, slews, loads, exps: list[Experiment],
               f"  let tstop = {T_START:g} + 2*$ramp + 2*pw",
               f"  let tstep = tstop/{STEPS}",
               f"  let tsa = {T_START:g} + $ramp + pw",
-              f"  let tsb = tstop - tstep"]
+              "  let tsb = tstop - tstep"]
         for k, e in enumerate(exps):
             z, p = node(e.out), node(e.pin)
             rise_edge, fall_edge = ("rise", "fall") if e.follows else ("fall", "rise")

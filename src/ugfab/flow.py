@@ -21,7 +21,6 @@ from .kit import UgfabError
 from .tech import ROOT, template
 
 FLOW_DIR = ROOT / "flow"
-VIEWS = ROOT / "views"
 # OpenSTA exits 0 on an unknown cell (198, black box) or an unknown pin (201, left
 # unconnected); either means the timing read is not of the netlist that was written.
 STA_WARNINGS = ("Warning 198", "Warning 201")
@@ -38,8 +37,6 @@ def _run(cmd: list[str], cwd: Path, log: Path, env: dict | None = None) -> subpr
 
 # --------------------------------------------------------------------------- Liberty
 
-def liberty(cell: str, corner: str) -> Path:
-    return VIEWS / cell / f"{cell}__{corner}.lib"
 
 
 def kit_liberty_for(corner: str) -> Path:

@@ -21,7 +21,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import corners as _corners, kit, liberty, spicebench, verilog
+from . import corners as _corners, kit, liberty, spicebench, tech
 from .char import DEFAULT_WORK, free_states, function_of, levels
 from .kit import UgfabError
 from .spicebench import Dut, node
@@ -158,7 +158,7 @@ def functional(cell: str, corners: list[str] | None = None, outdir: Path | None 
     (default: the committed views/<cell>/<cell>.v) at each corner."""
     cs = [_corners.parse(n) for n in (corners or _corners.FUNCTIONAL_CORNERS)]
     work = Path(outdir) if outdir else DEFAULT_WORK / cell / "functional"
-    model = Path(model) if model else verilog.view_dir(cell) / f"{cell}.v"
+    model = Path(model) if model else tech.view_dir(cell) / f"{cell}.v"
     if not model.exists():
         raise UgfabError(f"{model}: no Verilog model (run `ugfab char {cell}`)")
     d = spicebench.dut(cell, work, pex)

@@ -118,7 +118,6 @@ def check(lef_path: Path, gds: Path, cell: str, width_um: float, kind: str,
         p = m.pins.get(name)
         if p is None or p.use != use or p.shape != "ABUTMENT" or p.direction != "INOUT":
             errs.append(f"{cell}: rail {name} must be INOUT, USE {use}, SHAPE ABUTMENT")
-    half = nm(R.mcon_size) // 2
     for name, direction in signal_pins.items():
         p = m.pins.get(name)
         if p is None:

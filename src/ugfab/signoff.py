@@ -5,7 +5,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import build, kdrc, kit, layout, magic, stick, tile
+from . import arrays, build, kdrc, kit, layout, magic, stick
 from .kit import UgfabError
 from .tech import template
 
@@ -49,7 +49,7 @@ def array_gds(name: str, rows: list[list[str]], workdir: Path, cells: dict | Non
     if cells is None:
         ours = [n for n in names if not n.startswith(KIT_PREFIX)]
         cells = {**build.gds_cells(ours), **kit_cells([n for n in names if n.startswith(KIT_PREFIX)])}
-    top = tile.tile(name, rows, cells, template()["site"]["height"])
+    top = arrays.tile(name, rows, cells, template()["site"]["height"])
     gds = workdir.resolve() / f"{name}.gds"
     every = {c.name: c for n in names for c in [cells[n], *cells[n].dependencies(True)]}
     layout.write_gds(list(every.values()) + [top], gds)

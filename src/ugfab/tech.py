@@ -8,6 +8,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 CELLS = ROOT / "cells"
+VIEWS = ROOT / "views"
+
+
+def view_dir(cell: str) -> Path:
+    """The committed views of a cell."""
+    return VIEWS / cell
+
+
+def liberty_path(cell: str, corner: str, root: Path | None = None) -> Path:
+    return (Path(root) if root else view_dir(cell)) / f"{cell}__{corner}.lib"
 
 
 @dataclass(frozen=True)

@@ -12,18 +12,9 @@ from pathlib import Path
 
 from . import char, liberty, spicebench
 from .kit import UgfabError
-from .tech import ROOT
+from .tech import liberty_path
 
 REF_CORNER = "tt_025C_1v80"
-VIEWS = ROOT / "views"
-
-
-def view_dir(cell: str) -> Path:
-    return VIEWS / cell
-
-
-def lib_path(cell: str, corner: str, root: Path | None = None) -> Path:
-    return (Path(root) if root else view_dir(cell)) / f"{cell}__{corner}.lib"
 
 
 def _nearest(index: list[float], x: float) -> int:
@@ -97,4 +88,4 @@ def compare_verilog(committed: Path, regenerated: Path) -> list[str]:
 def write(cell: str, outdir: Path) -> Path:
     """<outdir>/<cell>.v from <outdir>/<cell>__<REF_CORNER>.lib (the layout of views/)."""
     outdir = Path(outdir)
-    return write_verilog(cell, lib_path(cell, REF_CORNER, outdir), outdir / f"{cell}.v")
+    return write_verilog(cell, liberty_path(cell, REF_CORNER, outdir), outdir / f"{cell}.v")

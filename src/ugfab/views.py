@@ -5,17 +5,12 @@ import shutil
 from pathlib import Path
 
 from . import build, netlist
-from .tech import ROOT
+from .tech import view_dir
 
-VIEWS = ROOT / "views"
 
 
 def default_cells() -> list[str]:
     return build.all_cells()
-
-
-def view_dir(cell: str) -> Path:
-    return VIEWS / cell
 
 
 def write_views(cell: str, outdir: Path | None = None, jobs: int = 2, liberty: bool = True) -> list[Path]:

@@ -40,8 +40,9 @@ Corner names are the kit's: `<process>_<temp>C_<v>v<mv>`, `n40C` = -40 C. Bad in
 malformed stick file, an unknown cell or corner) is one line on stderr: exit 2 for a
 stick file (`file:line:col: cell: message`), 1 otherwise, 3 when the kit is missing.
 
-From Python: `ugfab.stick.parse`, `ugfab.build.build`, `ugfab.tile.tile`,
-`ugfab.char.characterise`.
+From Python: `ugfab.Stick` (with `ugfab.stick.parse` / `compile_stick`), `ugfab.tile`
+(abutment arrays, odd rows mirrored), `ugfab.characterise` (Liberty per corner), and
+`ugfab.build.build` for the whole sign-off of one stick file.
 
 ## Where things are
 
@@ -51,7 +52,7 @@ From Python: `ugfab.stick.parse`, `ugfab.build.build`, `ugfab.tile.tile`,
 | the template (pitches, rows, rails, wells, implants) | `cells/template.toml` |
 | the design-rule table, with the kit's rule IDs | `cells/rules.toml` |
 | schematics (hdl21 + kit device names) | `src/ugfab/netlist.py` |
-| committed views: LEF, CDL, Verilog, Liberty per corner | `views/<cell>/` |
+| committed views: LEF, CDL, Verilog with specify, Liberty per corner, one-page datasheet | `views/<cell>/` (datasheet: `views/<cell>/<cell>.md`) |
 | test inputs we write | `tests/cases/`; taken from elsewhere: `tests/fixtures/` |
 
 Outputs (GDS, .mag, extraction, logs, routed results) go to `build/` and are never
