@@ -9,6 +9,8 @@ Each comparison is also shown to fail on a damaged copy."""
 from __future__ import annotations
 
 import re
+import subprocess
+import sys
 
 import pytest
 
@@ -162,8 +164,13 @@ def test_bad_corner_and_cell_are_one_line_errors(tmp_path):
 
 @pytest.fixture(scope="session")
 def regenerated(kit, tmp_path_factory):
+    """Liberty regenerated the way a user asks for it: `ugfab char CELL --corners ...`."""
     out = tmp_path_factory.mktemp("liberty")
-    char.characterise(CELL, list(corners.LIBERTY_CORNERS), out, jobs=2, workdir=out / "work")
+    p = subprocess.run([sys.executable, "-m", "ugfab.cli", "char", CELL, "--corners",
+                        ",".join(corners.LIBERTY_CORNERS), "-o", str(out), "-j", "2"],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert sorted(p.stdout.split()) == sorted(str(tech.liberty_path(CELL, c, out)) for c in corners.LIBERTY_CORNERS)
     return out
 
 
@@ -203,3 +210,19 @@ def test_interpolation_check_catches_a_halved_delay(resimulated, tmp_path):
     _halve_ref_entry(src, "cell_fall", bad)
     miss = char.interpolation_misses(bad, CELL, resimulated[corner])
     assert len(miss) == 1 and "cell_fall" in miss[0], miss
+
+
+@pytest.mark.parametrize("corner", corners.LIBERTY_CORNERS)
+def test_one_ngspice_session_per_corner_runs_every_vector(regenerated, corner):
+    """Each corner's models are loaded once: one deck with one .lib, one circuit in the
+    log, and every slew x load point of every arc measured inside that session."""
+    run = regenerated / "sim" / corner
+    decks = list(run.glob("*.sp"))
+    assert len(decks) == 1, decks
+    deck = decks[0].read_text()
+    assert len(re.findall(r"^\.lib ", deck, re.M)) == 1
+    log = decks[0].with_suffix(".log").read_text()
+    assert log.count("\nCircuit: ") == 1
+    arcs = re.findall(r"^ARC (\d+) ", log, re.M)
+    per_arc = {a: arcs.count(a) for a in set(arcs)}
+    assert per_arc and all(n == len(char.SLEWS) * len(char.LOADS) for n in per_arc.values()), per_arc

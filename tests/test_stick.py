@@ -74,3 +74,28 @@ def test_compiled_widths_come_from_the_rule_table():
     assert any((x1 - x0, y1 - y0) == (w, w) for x0, y0, x1, y1 in poly)
     st = g.stick
     assert st.width == stick.nm(template()["site"]["width"]) * st.sites
+
+
+def test_ugfab_stick_writes_gds_and_mag_and_reports_clean(kit, tmp_path):
+    out = tmp_path / "tgmux2"
+    p = subprocess.run(UGFAB + ["stick", "cells/tgmux2.stk", "-o", str(out)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    assert (out / "tgmux2.gds").stat().st_size > 0 and (out / "tgmux2.mag").read_text().startswith("magic")
+    assert "magic drc(full) tap|tgmux2|tap: 0 boxes" in p.stdout
+    assert re.search(r"klayout sky130A_mr.drc tap\|tgmux2\|tap: 0 errors \(\d{3} rules ran\)", p.stdout)
+    assert "netgen lvs: Final result: Circuits match uniquely." in p.stdout
+
+
+def test_ugfab_stick_exits_nonzero_on_a_drc_error_and_names_the_stick_line(kit, tmp_path):
+    # the S gate contact moved one column right: its li1 pad comes within li.3 of D1
+    text = build.stick_path("tgmux2").read_text()
+    g_li1 = "g     ...x...|...x..|.."
+    assert g_li1 in text
+    bad = tmp_path / "tgmux2.stk"
+    bad.write_text(text.replace(g_li1, "g     ...x...|....x.|..").replace("pin S input at 11 g", "pin S input at 12 g")
+                   .replace("g     ...--+...+--.....", "g     ...--+...+---....", 1))
+    p = subprocess.run(UGFAB + ["stick", str(bad), "-o", str(tmp_path / "out"), "--no-klayout"],
+                       capture_output=True, text=True)
+    assert p.returncode == 1, p.stdout + p.stderr
+    line = next(i for i, ln in enumerate(bad.read_text().splitlines(), 1) if ln == "g     ...x...|....x.|..")
+    assert re.search(rf"{re.escape(str(bad))}:{line}:\d+: cell tgmux2: .*\(li\.3\)", p.stdout), p.stdout

@@ -48,7 +48,8 @@ def _char(args) -> int:
     corner_list = [c.name for c in corners.parse_list(args.corners)]
     build.stick_path(args.cell)
     out = Path(args.out) if args.out else build.BUILD / args.cell / "liberty"
-    for p in char.characterise(args.cell, corner_list, out, jobs=args.jobs):
+    # the simulation folder goes with the output, so two runs never share one
+    for p in char.characterise(args.cell, corner_list, out, jobs=args.jobs, workdir=out / "sim"):
         print(p)
     return 0
 

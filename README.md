@@ -58,6 +58,19 @@ From Python: `ugfab.Stick` (with `ugfab.stick.parse` / `compile_stick`), `ugfab.
 Outputs (GDS, .mag, extraction, logs, routed results) go to `build/` and are never
 committed.
 
+## What CI checks
+
+Per cell: Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid; the test
+asserts its rule categories ran) on tap|cell|tap, on two abutted mirrored rows, and on
+rows shared with kit cells; netgen LVS against the hdl21 schematic; the extracted netlist
+simulated at three corners against the Verilog model; LEF pins on their own shapes and
+reachable from a met1 track; committed views equal to regenerated ones (Liberty within
+1 %); a KLayout XOR against every `sky130_fd_sc_hd` cell in 8 orientations (a copy is
+similarity >= 0.90 on diff, tap, poly, li1 and met1 at once); OpenSTA and an ORFS
+sky130hd block (8:1 tgmux2 tree with our tap as the well tap) through Magic DRC,
+KLayout DRC and netgen LVS. Damaged copies (a spacing cut, a contact removed, D0/D1
+swapped, a LEF pin moved, a Liberty delay halved) must each be caught.
+
 ## Packages
 
 Python packages come from PyPI: hdl21 and sky130-hdl21 7.0.0, gdstk, klayout, pytest,
