@@ -2,7 +2,7 @@
 its pins lie on their own drawn shapes; the committed LEF equals the regenerated one."""
 import pytest
 
-from ugfab import build, lefcheck, views
+from ugfab import build, lefcheck, tech, views
 
 
 @pytest.mark.parametrize("cell", build.all_cells())
@@ -16,15 +16,15 @@ def test_lef_is_a_placeable_row_cell(cell, built):
 
 @pytest.mark.parametrize("cell", build.all_cells())
 def test_committed_lef_equals_regenerated(cell, built):
-    committed = views.view_dir(cell) / f"{cell}.lef"
+    committed = tech.view_dir(cell) / f"{cell}.lef"
     assert committed.exists(), f"{committed} missing: run `ugfab views {cell}`"
-    assert lefcheck.differences(committed, built[cell].lef) == []
+    assert views.text_differences(committed, built[cell].lef) == []
 
 
 def test_committed_cdl_equals_regenerated():
     from ugfab import netlist
     for cell in build.all_cells():
-        assert (views.view_dir(cell) / f"{cell}.cdl").read_text() == netlist.cdl([cell])
+        assert (tech.view_dir(cell) / f"{cell}.cdl").read_text() == netlist.cdl([cell])
 
 
 def test_pin_the_router_cannot_reach_is_caught(kit, tmp_path):

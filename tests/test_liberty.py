@@ -14,7 +14,7 @@ import sys
 
 import pytest
 
-from ugfab import char, corners, liberty, spicebench, stick, tech, verilog
+from ugfab import char, corners, liberty, spicebench, stick, tech, verilog, views
 from ugfab.build import stick_path
 from ugfab.kit import UgfabError
 
@@ -101,10 +101,10 @@ def test_liberty_reader_rejects_garbage(tmp_path):
 
 def test_compare_liberty_catches_a_halved_delay(tmp_path):
     src = LIBS["tt_025C_1v80"]
-    assert char.compare_liberty(src, src) == []
+    assert liberty.compare_liberty(src, src) == []
     bad = tmp_path / src.name
     bad.write_text(_halve_first_value(src.read_text(), "S", "cell_fall"))
-    miss = char.compare_liberty(src, bad)
+    miss = liberty.compare_liberty(src, bad)
     assert len(miss) == 1 and "cell_fall" in miss[0] and "related_pin=S" in miss[0], miss
 
 
@@ -116,7 +116,7 @@ def test_compare_liberty_catches_a_changed_cap_and_leakage(tmp_path):
     m = re.search(r"(cell_leakage_power : )([0-9.e-]+);", bad)
     bad = bad[:m.start(2)] + f"{float(m[2]) * 3 + 0.01:.10f}" + bad[m.end(2):]
     (tmp_path / "b.lib").write_text(bad)
-    miss = char.compare_liberty(src, tmp_path / "b.lib")
+    miss = liberty.compare_liberty(src, tmp_path / "b.lib")
     assert any("capacitance" in x for x in miss) and any("cell_leakage_power" in x for x in miss), miss
 
 
@@ -130,18 +130,18 @@ def test_compare_liberty_allows_small_drift(tmp_path):
     drift = re.sub(r"values\((?:[^;])*\);", nudge, text)
     assert drift != text
     (tmp_path / "d.lib").write_text(drift)
-    assert char.compare_liberty(src, tmp_path / "d.lib") == []
+    assert liberty.compare_liberty(src, tmp_path / "d.lib") == []
 
 
 def test_committed_verilog_equals_regenerated(tmp_path):
     regen = verilog.write_verilog(CELL, LIBS[verilog.REF_CORNER], tmp_path / VFILE.name)
-    assert verilog.compare_verilog(VFILE, regen) == []
+    assert views.text_differences(VFILE, regen) == []
     # and the comparison sees a changed delay
     bad = tmp_path / "bad.v"
     text = VFILE.read_text()
     m = re.search(r"= \(([0-9.]+),", text)
     bad.write_text(text[:m.start(1)] + f"{float(m[1]) / 2:.3f}" + text[m.end(1):])
-    assert verilog.compare_verilog(bad, regen)
+    assert views.text_differences(bad, regen)
 
 
 def test_verilog_delays_come_from_the_liberty(tmp_path):
@@ -177,13 +177,13 @@ def regenerated(kit, tmp_path_factory):
 @pytest.mark.parametrize("corner", corners.LIBERTY_CORNERS)
 def test_committed_liberty_matches_regenerated(regenerated, corner):
     fresh = tech.liberty_path(CELL, corner, regenerated)
-    assert char.compare_liberty(LIBS[corner], fresh) == []
+    assert liberty.compare_liberty(LIBS[corner], fresh) == []
 
 
 def test_committed_verilog_matches_fresh_liberty(regenerated, tmp_path):
     regen = verilog.write_verilog(CELL, tech.liberty_path(CELL, verilog.REF_CORNER, regenerated),
                                   tmp_path / VFILE.name)
-    assert verilog.compare_verilog(VFILE, regen) == []
+    assert views.text_differences(VFILE, regen) == []
 
 
 @pytest.fixture(scope="session")

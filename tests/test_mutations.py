@@ -2,7 +2,8 @@
 import re
 from pathlib import Path
 
-from ugfab import build, corners, functional, layout, lefcheck, signoff
+from ugfab import build, corners, functional, layout, lefcheck, signoff, views
+from ugfab import tech
 from ugfab.tech import template
 
 STK = build.stick_path("tgmux2")
@@ -82,15 +83,15 @@ def test_lef_pin_moved_off_its_shape_is_caught(built, tmp_path):
     st = b.geometry.stick
     errs = lefcheck.check(bad, b.gds, "tgmux2", st.width / 1000, st.kind, {p.name: p.direction for p in st.pins})
     assert any("pin S" in e and "off the pin" in e for e in errs), errs
-    assert lefcheck.differences(bad, b.lef)
+    assert views.text_differences(bad, b.lef)
     assert template()["pins"]["layer"] == "li1"
 
 
 def test_liberty_delay_halved_is_caught(tmp_path):
-    from ugfab import char, views
-    src = views.view_dir("tgmux2") / "tgmux2__tt_025C_1v80.lib"
+    from ugfab import liberty
+    src = tech.view_dir("tgmux2") / "tgmux2__tt_025C_1v80.lib"
     text = src.read_text()
     m = re.search(r'cell_rise \("\w+"\) \{.*?values\("([-\d.e]+)', text, re.S)
     bad = tmp_path / src.name
     bad.write_text(text[:m.start(1)] + repr(float(m[1]) / 2) + text[m.end(1):])
-    assert char.compare_liberty(src, bad)
+    assert liberty.compare_liberty(src, bad)

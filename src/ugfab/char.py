@@ -464,12 +464,6 @@ def characterise(cell: str, corners: list[str], outdir: Path, jobs: int = 2,
     return paths
 
 
-def compare_liberty(committed: Path, regenerated: Path) -> list[str]:
-    """Mismatches between a committed Liberty view and a fresh one (empty = equal
-    within 1 % or the unit's floor, see liberty.FLOOR)."""
-    return liberty.compare_files(committed, regenerated)
-
-
 # The point of the interpolation check: inside the grid cell nearest the Verilog's
 # reference point, at the geometric middle of both axes (furthest from every table point).
 CHECK_ARC = ("D0", "Z")

@@ -17,6 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import build, corners, kdrc, kit, lvs, magic, netlist
+from . import layers as L
 from .kit import UgfabError
 from .tech import ROOT, template
 
@@ -339,9 +340,6 @@ def schematic(pwr_verilog: Path, ours: list[str], out: Path) -> Path:
 
 # --------------------------------------------------------------------------- sign-off
 
-# sky130 layer numbers of li1 and met1..met5; pin shapes are datatype 16, drawn 20
-ROUTING_LAYERS = (67, 68, 69, 70, 71, 72)
-PIN, DRAWN = 16, 20
 
 
 def pins_drawn(gds: Path, out: Path) -> tuple[Path, float]:
@@ -354,12 +352,12 @@ def pins_drawn(gds: Path, out: Path) -> tuple[Path, float]:
     ly.read(str(gds))
     top = ly.top_cell()
     added = 0.0
-    for num in ROUTING_LAYERS:
-        pin, drawn = ly.find_layer(num, PIN), ly.find_layer(num, DRAWN)
+    for num, dtype in L.ROUTING:
+        pin, drawn = ly.find_layer(num, L.PIN_DATATYPE), ly.find_layer(num, dtype)
         if pin is None:
             continue
         if drawn is None:
-            drawn = ly.layer(num, DRAWN)
+            drawn = ly.layer(num, dtype)
         added += (kdb.Region(top.begin_shapes_rec(pin)) - kdb.Region(top.begin_shapes_rec(drawn))).area()
         for cell in ly.each_cell():
             cell.shapes(drawn).insert(cell.shapes(pin))

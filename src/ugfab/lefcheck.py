@@ -144,19 +144,6 @@ def check(lef_path: Path, gds: Path, cell: str, width_um: float, kind: str,
     return errs
 
 
-def differences(committed: Path, regenerated: Path) -> list[str]:
-    a, b = Path(committed).read_text().splitlines(), Path(regenerated).read_text().splitlines()
-    out = []
-    for i, (x, y) in enumerate(zip(a, b), 1):
-        if x != y:
-            out.append(f"{committed}:{i}: '{x.strip()}' != regenerated '{y.strip()}'")
-    if len(a) != len(b):
-        out.append(f"{committed}: {len(a)} lines, regenerated {len(b)}")
-    return out
-
-
-
-
 def _reachable(pin: LefPin, net: dict, gds: Path, cell: str, T: dict, R) -> bool:
     """Whether the router can drop an mcon on the pin's li1 from a met1 track: the landing
     pad (mcon with met1.4/met1.5) must keep met1.2 from every met1 of other nets."""

@@ -279,11 +279,10 @@ def compare(a: Group, b: Group) -> list[str]:
     return out
 
 
-def compare_files(committed: Path, regenerated: Path) -> list[str]:
+def compare_liberty(committed: Path, regenerated: Path) -> list[str]:
+    """Mismatches between a committed Liberty view and a fresh one (empty = equal
+    within 1 % or the unit's floor, see FLOOR)."""
     return compare(read(committed), read(regenerated))
-
-
-compare_liberty = compare_files
 
 
 # ----------------------------------------------------------------------------- functions

@@ -7,7 +7,6 @@ every path of an arc is that arc's (worst-state) table entry.
 """
 from __future__ import annotations
 
-import difflib
 from pathlib import Path
 
 from . import char, liberty, spicebench
@@ -73,16 +72,6 @@ def write_verilog(cell: str, lib: Path, out: Path) -> Path:
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(verilog_text(cell, lib))
     return out
-
-
-def compare_verilog(committed: Path, regenerated: Path) -> list[str]:
-    """Lines that differ (empty = identical)."""
-    try:
-        a = Path(committed).read_text().splitlines()
-    except OSError as e:
-        raise UgfabError(f"{committed}: cannot read: {e.strerror}") from None
-    b = Path(regenerated).read_text().splitlines()
-    return [ln for ln in difflib.unified_diff(a, b, str(committed), str(regenerated), lineterm="", n=0)]
 
 
 def write(cell: str, outdir: Path) -> Path:

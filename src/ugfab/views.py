@@ -1,10 +1,12 @@
 """The committed views of a cell, under views/<cell>/: LEF, CDL, Verilog, Liberty per corner."""
 from __future__ import annotations
 
+import difflib
 import shutil
 from pathlib import Path
 
 from . import build, netlist
+from .kit import UgfabError
 from .tech import view_dir
 
 
@@ -31,9 +33,18 @@ def write_views(cell: str, outdir: Path | None = None, jobs: int = 2, liberty: b
     return written
 
 
+def text_differences(committed: Path, regenerated: Path) -> list[str]:
+    """A committed text view against a regenerated one: the differing lines, none if equal."""
+    try:
+        a = Path(committed).read_text().splitlines()
+    except OSError as e:
+        raise UgfabError(f"{committed}: cannot read: {e.strerror}") from None
+    b = Path(regenerated).read_text().splitlines()
+    return list(difflib.unified_diff(a, b, str(committed), str(regenerated), lineterm="", n=0))
+
+
 def compare(cell: str, regenerated: Path) -> list[str]:
     """Differences between the committed views of a cell and a regenerated set."""
-    from . import lefcheck
     committed = view_dir(cell)
     out: list[str] = []
     for name in (f"{cell}.lef", f"{cell}.cdl", f"{cell}.v", f"{cell}.md"):
@@ -43,7 +54,7 @@ def compare(cell: str, regenerated: Path) -> list[str]:
         if not a.exists() or not b.exists():
             out.append(f"{cell}: {name} missing from {'views' if not a.exists() else 'the regenerated set'}")
         else:
-            out += lefcheck.differences(a, b)
+            out += text_differences(a, b)
     libs = sorted(committed.glob(f"{cell}__*.lib"))
     if libs:
         from . import liberty
