@@ -17,9 +17,8 @@ def _stick(args) -> int:
     area = st.width * st.height / 1e6
     print(f"{st.name}: {st.sites} sites, {st.width / 1000:g} x {st.height / 1000:g} um = {area:.4f} um2 -> {b.dir}")
     rows = signoff.context_rows(st.name)
-    cells = build.gds_cells(sorted({c for r in rows for c in r} - {st.name}))
-    cells[st.name] = layout.to_cell(b.geometry)
-    geoms = {n: (b.geometry if n == st.name else build.geometry(n)) for n in cells}
+    geoms = {n: (b.geometry if n == st.name else build.geometry(n)) for r in rows for n in r}
+    cells = {n: layout.to_cell(g) for n, g in geoms.items()}
     ctx = "|".join(rows[0])
     res = signoff.drc_array(f"{st.name}_ctx", rows, b.dir, with_klayout=not args.no_klayout, cells=cells)
     bad = 0

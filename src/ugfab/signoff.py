@@ -68,9 +68,7 @@ def locate(box: magic.DrcBox, rows: list[list[str]], geometries: dict) -> tuple[
     """The stick file, line and column a DRC box of an array comes from."""
     H = template()["site"]["height"]
     cx, cy = (box.x0 + box.x1) / 2, (box.y0 + box.y1) / 2
-    r = int(cy // H)
-    if not 0 <= r < len(rows):
-        r = min(max(r, 0), len(rows) - 1)
+    r = min(max(int(cy // H), 0), len(rows) - 1)
     x = 0.0
     for cname in rows[r]:
         g = geometries[cname]

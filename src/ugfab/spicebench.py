@@ -118,7 +118,7 @@ def instance(d: Dut, name: str = "Xdut") -> str:
     return f"{name} " + " ".join(node(p) for p in d.ports) + f" {d.cell}"
 
 
-def run(deck: str, rundir: Path, name: str, timeout: float = 900) -> str:
+def run(deck: str, rundir: Path, name: str) -> str:
     """Run one ngspice session in rundir and return its stdout."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
@@ -126,12 +126,8 @@ def run(deck: str, rundir: Path, name: str, timeout: float = 900) -> str:
     sp = rundir / f"{name}.sp"
     sp.write_text(deck)
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
-    try:
-        proc = subprocess.run([kit.tool("ngspice"), "-b", sp.name], cwd=rundir, env=env,
-                              capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise UgfabError(f"ngspice {sp}: no result within {timeout:g} s") from None
+    proc = subprocess.run([kit.tool("ngspice"), "-b", sp.name], cwd=rundir, env=env,
+                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
     log = rundir / f"{name}.log"
     log.write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:

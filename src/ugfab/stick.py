@@ -285,9 +285,11 @@ class Geometry:
         t = template()
         col = nm(t["stick"]["column"])
         ys = [nm(v) for v in t["stick"]["rows"].values()]
+        if plane not in {k[0] for k in self.origin}:
+            plane = None
         best = None
         for (pl, i, r), lc in self.origin.items():
-            if plane and pl != plane and any(k[0] == plane for k in self.origin):
+            if plane and pl != plane:
                 continue
             d = (i * col - x_um * 1000) ** 2 + (ys[r] - y_um * 1000) ** 2
             if best is None or d < best[0]:
