@@ -10,13 +10,17 @@ JOBS ?= 2
 DEBIAN := magic:magic netgen:netgen-lvs klayout:klayout ngspice:ngspice iverilog:iverilog yosys:yosys
 export OMP_NUM_THREADS := 1
 
-.PHONY: all test setup tools views clean
+.PHONY: all test bench setup tools views clean
 
 all: setup
 	$(VENV)/bin/ugfab all -j $(JOBS)
 
 test: setup
 	$(PY) -m pytest -n $(JOBS) --dist loadfile -rs -p no:cacheprovider tests
+
+# a benchmark, not a test: speeds measured in one run, printed as a ratio
+bench: setup
+	$(PY) -m bench.char_speed
 
 views: setup
 	$(VENV)/bin/ugfab views -j $(JOBS)

@@ -61,6 +61,14 @@ def _views(args) -> int:
     return 0
 
 
+def _chain(args) -> int:
+    from . import chain
+    path, _rows, secs = chain.write(args.cell, Path(args.out) if args.out else None, jobs=args.jobs)
+    k = chain.read_report(path)[1]
+    print(f"{path}: buffer after {k} stage{'' if k == 1 else 's'} ({secs:.0f} s)")
+    return 0
+
+
 def _all(args) -> int:
     from . import summary
     return summary.main(jobs=args.jobs)
@@ -84,6 +92,11 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("cells", nargs="*")
     p.add_argument("-j", "--jobs", type=int, default=2)
     p.set_defaults(func=_views)
+    p = sub.add_parser("chain", help="chain truth: STA against SPICE along tgmux2 stages in series")
+    p.add_argument("cell")
+    p.add_argument("-o", "--out", help="report path (default views/<cell>/<cell>.chain.md)")
+    p.add_argument("-j", "--jobs", type=int, default=2)
+    p.set_defaults(func=_chain)
     p = sub.add_parser("all", help="every cell through layout, sign-off and views, with a summary")
     p.add_argument("-j", "--jobs", type=int, default=2)
     p.set_defaults(func=_all)

@@ -46,7 +46,10 @@ def parse_list(text: str) -> list[Corner]:
     return [parse(n) for n in names]
 
 
-# Liberty views the library ships (issue 2)
-LIBERTY_CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ss_125C_1v60", "ff_n40C_1v95")
+# Liberty views the library ships: the kit's sky130_fd_sc_hd corners at the three
+# supplies of the reference article's temperature pairs, plus ss at 125 C (the kit
+# stops at 100 C); the first is the typical one the Verilog and datasheet quote
+LIBERTY_CORNERS = ("tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60", "ss_n40C_1v60",
+                   "ss_125C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
 # corners of the extracted functional simulation (issue 2, check 3)
 FUNCTIONAL_CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60")

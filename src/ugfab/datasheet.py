@@ -1,21 +1,45 @@
 """One-page datasheet of a cell (views/<cell>/<cell>.md), written from its stick, its
-schematic and its Liberty views, so it can never say what the views do not."""
+schematic, its Liberty views and its chain report, so it can never say what the views
+do not. Figures are the Liberty's at char.REF_SLEW and char.REF_LOAD."""
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
-from . import char, corners, liberty, netlist, stick
+from . import chain, char, corners, liberty, netlist, stick
 from .build import stick_path
+
+_SPREAD = re.compile(r"smallest lies within ([0-9.]+) %")
+_DRIVER = re.compile(r"pull-up ([0-9.]+) kOhm, pull-down ([0-9.]+) kOhm")
 
 
 def _ps(x: float) -> str:
     return f"{x * 1000:.1f}"
 
 
+def group_label(t: liberty.Group, out: str) -> str:
+    """How a timing group is named on the page: `S -> Z when !D0&D1`."""
+    when = t.get("when")
+    return f"{t.get('related_pin')} -> {out}" + (f" when {when}" if when else "")
+
+
+def groups(lib: liberty.Group, cell: str, outs: list[str]) -> list[tuple[str, liberty.Group]]:
+    return [(o, t) for o in outs for t in liberty.timing_groups(lib, cell, o)]
+
+
+def _row(label: str, vals) -> str:
+    return f"| {label} | " + " | ".join(vals) + " |"
+
+
 def text(cell: str, libdir: Path) -> str:
     st = stick.parse(stick_path(cell))
     area = st.width * st.height / 1e6
     libs = {c: liberty.read(libdir / f"{cell}__{c}.lib") for c in corners.LIBERTY_CORNERS}
+    cells = {c: liberty.cell(lib, cell) for c, lib in libs.items()}
+    head = "| | " + " | ".join(libs) + " |"
+    rule_line = "|---|" + "---|" * len(libs)
+    outs = st.pin_names("output")
+    slew, load = char.REF_SLEW, char.REF_LOAD
     out = [f"# {cell}", ""]
     netlist.module(cell)  # a one-line error for a cell with no schematic
     doc = netlist.DOCS[cell]
@@ -25,51 +49,92 @@ def text(cell: str, libdir: Path) -> str:
     out += ["", f"Size: {st.sites} sites of {st.width / st.sites / 1000:g} x {st.height / 1000:g} um, "
             f"{st.width / 1000:g} x {st.height / 1000:g} um = {area:.3f} um2.", ""]
     out += ["## Devices", "", "```", "\n\n".join(doc.split("\n\n")[1:]), "```", ""]
-    ref = libs[corners.LIBERTY_CORNERS[0]]
-    c = liberty.cell(ref, cell)
-    out += ["## Pins", "", "| pin | direction | capacitance (fF) per corner |", "|---|---|---|"]
+
+    out += ["## Pins and limits", "", "Capacitance in fF; max_transition in ns, max_capacitance in fF.", "",
+            head.replace("| |", "| pin |", 1), rule_line]
     for p in st.pins:
-        caps = []
-        for cn, lib in libs.items():
-            pg = liberty.cell(lib, cell).one("pin", p.name)
-            cap = pg.get("capacitance")
-            if cap is not None:
-                caps.append(f"{cn} {float(cap) * 1000:.2f}")
-        out.append(f"| {p.name} | {p.direction} | {', '.join(caps) or '(drives)'} |")
-    out.append(f"| {', '.join(st.supply_pins)} | supply | |")
-    slew, load = char.REF_SLEW, char.REF_LOAD
+        pins = {c: cl.one("pin", p.name) for c, cl in cells.items()}
+        if p.direction == "input":
+            out.append(_row(f"{p.name} capacitance", [f"{float(g.get('capacitance')) * 1000:.2f}" for g in pins.values()]))
+            out.append(_row(f"{p.name} max_transition", [f"{float(g.get('max_transition')):g}" for g in pins.values()]))
+        else:
+            out.append(_row(f"{p.name} max_capacitance", [f"{float(g.get('max_capacitance')) * 1000:.1f}" for g in pins.values()]))
+    out.append(f"\nSupplies: {', '.join(st.supply_pins)}.")
+    drivers = {c: _DRIVER.search(" ".join(lib.comments)) for c, lib in libs.items()}
+    if any(drivers.values()):
+        out += ["", f"Data inputs are characterised behind the kit's `{char.DRIVER}`, pull-up / "
+                "pull-down in kOhm: " + ", ".join(f"{c} {m[1]} / {m[2]}" for c, m in drivers.items() if m)
+                + ". A stronger driver makes the tables pessimistic."]
+    k = chain.rule(cell, libdir)
+    if k is not None:
+        out += ["", f"**{chain.rule_sentence(k)}** Measured in `{chain.report_path(cell).name}`: STA against "
+                "SPICE behind a kit driver."]
+
+    ref = next(iter(libs.values()))
+    gs = groups(ref, cell, outs)
     out += ["", f"## Timing at {slew:g} ns input slew (20-80 %) and {load * 1000:g} fF load (ps)", "",
-            "| arc | " + " | ".join(libs) + " |", "|---|" + "---|" * len(libs)]
-    arcs = []
-    for o in st.pin_names("output"):
-        for t in c.one("pin", o).all("timing"):
-            arcs.append((t.get("related_pin"), o))
-    for rel, o in arcs:
-        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-            vals = [_ps(liberty.arc_tables(lib, cell, o, rel)[kind].at(slew, load)) for lib in libs.values()]
-            out.append(f"| {rel} -> {o} {kind} | " + " | ".join(vals) + " |")
+            head.replace("| |", "| group, table |", 1), rule_line]
+    for o, t in gs:
+        for kind in liberty.TABLES:
+            vals = [_ps(liberty.arc_tables(lib, cell, o, t.get("related_pin"), t.get("when"))[kind].at(slew, load))
+                    for lib in libs.values()]
+            out.append(_row(f"{group_label(t, o)} {kind}", vals))
+    out += ["", "States that share a group: its tables hold the largest; the smallest lies within "
+            "this much of it (%, largest over every entry):", "",
+            head.replace("| |", "| group |", 1), rule_line]
+    for o, t in gs:
+        spreads = []
+        for lib in libs.values():
+            g = next(x for x in liberty.timing_groups(lib, cell, o, t.get("related_pin")) if x.get("when") == t.get("when"))
+            m = _SPREAD.search(" ".join(g.comments))
+            spreads.append(f"{float(m[1]):.4f}" if m else "one state")
+        out.append(_row(group_label(t, o), spreads))
+
+    out += ["", f"## Energy per transition at {slew:g} ns and {load * 1000:g} fF (fJ, internal power)", "",
+            "Kit convention (docs/liberty.md): what the supplies and drivers deliver minus the "
+            "½ C V² a power tool counts per toggle of each net.", "",
+            head.replace("| |", "| group, edge |", 1), rule_line]
+    for o, t in gs:
+        for kind in liberty.POWER_TABLES:
+            vals = [f"{liberty.power_tables(lib, cell, o, t.get('related_pin'), t.get('when'))[kind].at(slew, load) * 1000:.2f}"
+                    for lib in libs.values()]
+            out.append(_row(f"{group_label(t, o)} {kind.split('_')[0]}", vals))
+    for p in st.pin_names("input"):
+        for g in cells[next(iter(cells))].one("pin", p).all("internal_power"):
+            when = g.get("when")
+            for kind in liberty.POWER_TABLES:
+                vals = [f"{liberty.power_tables(lib, cell, p, None, when)[kind].at(slew) * 1000:.2f}"
+                        for lib in libs.values()]
+                out.append(_row(f"{p} alone when {when} {kind.split('_')[0]}", vals))
+
     out += ["", "## Which temperature is slower (measured, same process and supply)", ""]
     by_pv: dict = {}
     for cn in libs:
-        k = corners.parse(cn)
-        by_pv.setdefault((k.process, k.vdd), []).append(k)
+        kc = corners.parse(cn)
+        by_pv.setdefault((kc.process, kc.vdd), []).append(kc)
     for (proc, vdd), ks in by_pv.items():
         if len(ks) < 2:
             continue
-        cold, hot = min(ks, key=lambda k: k.temp), max(ks, key=lambda k: k.temp)
+        cold, hot = min(ks, key=lambda x: x.temp), max(ks, key=lambda x: x.temp)
         out.append(f"{proc} at {vdd:.2f} V, {cold.temp:g} C against {hot.temp:g} C:")
         out.append("")
-        for rel, o in arcs:
+        for o, t in gs:
             for kind in ("cell_rise", "cell_fall"):
-                a = liberty.arc_tables(libs[cold.name], cell, o, rel)[kind].at(slew, load)
-                b = liberty.arc_tables(libs[hot.name], cell, o, rel)[kind].at(slew, load)
+                a, b = (liberty.arc_tables(libs[x.name], cell, o, t.get("related_pin"), t.get("when"))[kind].at(slew, load)
+                        for x in (cold, hot))
                 slower = cold if a > b else hot
-                out.append(f"- {rel} -> {o} {kind.split('_')[1]}: {slower.temp:g} C is slower "
+                out.append(f"- {group_label(t, o)} {kind.split('_')[1]}: {slower.temp:g} C is slower "
                            f"({_ps(max(a, b))} against {_ps(min(a, b))} ps)")
         out.append("")
-    out += ["## Leakage", "", "| corner | cell_leakage_power (nW) |", "|---|---|"]
-    for cn, lib in libs.items():
-        out.append(f"| {cn} | {float(liberty.cell(lib, cell).get('cell_leakage_power')):.4g} |")
+
+    out += ["## Leakage (pW)", "", "At gmin low enough not to matter; every source counted (docs/liberty.md).", "",
+            head.replace("| |", "| |", 1), rule_line]
+    out.append(_row("cell_leakage_power", [f"{float(cl.get('cell_leakage_power')) * 1000:.4g}" for cl in cells.values()]))
+    for lp in cells[next(iter(cells))].all("leakage_power"):
+        when = lp.get("when")
+        vals = [f"{float(next(x for x in cl.all('leakage_power') if x.get('when') == when).get('value')) * 1000:.4g}"
+                for cl in cells.values()]
+        out.append(_row(f"when {when}", vals))
     out += ["", "Views: LEF, CDL, Verilog (with specify), Liberty per corner, under `views/"
             f"{cell}/`; stick source `cells/{cell}.stk`. Generated by `ugfab views`; do not edit.", ""]
     return "\n".join(out)

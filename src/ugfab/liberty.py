@@ -26,14 +26,19 @@ THRESHOLDS = {
     "slew_derate_from_library": 1.0,
 }
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+POWER_INPUTS, POWER_OUTPUTS = "power_inputs_1", "power_outputs_1"   # the kit's template names
 
-# absolute floors of the comparison, one per kind of figure, in the library's units
-# (ns, pF, nW); below a floor only the relative tolerance would be noise
+# The comparison of a committed view with a regenerated one: 1 % of the value, or an
+# absolute floor per kind in the library's units (ns, pF, pJ) that only keeps values
+# crossing zero (a negative delay, an internal energy) from failing on noise. The floors
+# are far below 1 % of any entry that is not near zero; leakage has none, so no change
+# of a leakage figure above the tolerance can pass however small the figure.
 TOL_REL = 0.01
-FLOOR = {"time": 0.0005, "cap": 0.00001, "power": 0.001, "other": 0.0}
+FLOOR = {"time": 0.00001, "cap": 0.0000001, "energy": 0.000001, "leakage": 0.0, "other": 0.0}
 _CAP_ATTRS = {"capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"}
-_TIME_ATTRS = {"max_transition"}
-_POWER_ATTRS = {"cell_leakage_power"}
+_TIME_ATTRS = {"max_transition", "default_max_transition"}
+_LEAKAGE_ATTRS = {"cell_leakage_power"}
 
 
 # ----------------------------------------------------------------------------- reader
@@ -45,6 +50,7 @@ class Group:
     attrs: list[tuple[str, object]] = field(default_factory=list)  # simple: str; complex: list[str]
     groups: list["Group"] = field(default_factory=list)
     line: int = 0
+    comments: list[str] = field(default_factory=list)   # /* */ text inside the group
 
     def get(self, name: str, default=None):
         for k, v in self.attrs:
@@ -62,24 +68,28 @@ class Group:
         return hits[0]
 
     def key(self) -> str:
-        """Identity of a group among its siblings: timing groups by related pin,
-        leakage_power by condition, others by their arguments."""
-        if self.kind == "timing":
-            return f"timing(related_pin={self.get('related_pin')})"
+        """Identity of a group among its siblings: timing and internal_power groups by
+        related pin and condition, leakage_power and pin-level internal_power by
+        condition, others by their arguments."""
+        if self.kind in ("timing", "internal_power"):
+            return f"{self.kind}(related_pin={self.get('related_pin')}, when={self.get('when')})"
         if self.kind == "leakage_power":
             return f"leakage_power(when={self.get('when')})"
         return f"{self.kind}({', '.join(self.args)})"
 
 
-_TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+')
+_TOKEN = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|[{}();:,]|[^\s{}();:,"]+', re.S)
 
 
 def _tokens(text: str):
-    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m[0].count("\n"), text, flags=re.S)
+    """Tokens with their line numbers; a comment is one token."""
     text = re.sub(r"\\\r?\n", " ", text)
-    for n, line in enumerate(text.split("\n"), 1):
-        for m in _TOKEN.finditer(line):
-            yield m[0], n
+    line = 1
+    pos = 0
+    for m in _TOKEN.finditer(text):
+        line += text.count("\n", pos, m.start())
+        pos = m.start()
+        yield m[0], line
 
 
 def _unquote(t: str) -> str:
@@ -95,10 +105,23 @@ def parse_text(text: str, where: str = "liberty") -> Group:
         return UgfabError(f"{where}:{line}: {msg}")
 
     def peek():
+        nonlocal pos
+        while pos < len(toks) and toks[pos][0].startswith("/*"):
+            pos += 1     # a comment inside a statement
         return toks[pos][0] if pos < len(toks) else None
+
+    def skip_comments(g: Group | None):
+        nonlocal pos
+        while pos < len(toks) and toks[pos][0].startswith("/*"):
+            if g is not None:
+                body = toks[pos][0][2:-2].split("\n")
+                g.comments.append("\n".join(re.sub(r"^\s*\* ?", "", ln) if k else ln.strip()
+                                             for k, ln in enumerate(body)).strip())
+            pos += 1
 
     def take(expect=None):
         nonlocal pos
+        peek()
         if pos >= len(toks):
             raise err("unexpected end of file")
         t = toks[pos][0]
@@ -129,10 +152,12 @@ def parse_text(text: str, where: str = "liberty") -> Group:
         if peek() == "{":
             take("{")
             g = Group(name, args, line=line)
+            skip_comments(g)
             while peek() != "}":
                 if peek() is None:
                     raise err(f"group {name} not closed")
                 statement(g)
+                skip_comments(g)
             take("}")
             parent.groups.append(g)
         else:
@@ -141,11 +166,15 @@ def parse_text(text: str, where: str = "liberty") -> Group:
             parent.attrs.append((name, args))
 
     root = Group("", [])
+    skip_comments(root)
     while pos < len(toks):
         statement(root)
+        skip_comments(root)
     if len(root.groups) != 1 or root.groups[0].kind != "library":
         raise UgfabError(f"{where}: expected one library group")
-    return root.groups[0]
+    lib = root.groups[0]
+    lib.comments[:0] = root.comments     # the file's header comment belongs to its library
+    return lib
 
 
 def read(path: Path) -> Group:
@@ -154,6 +183,25 @@ def read(path: Path) -> Group:
         return parse_text(path.read_text(), str(path))
     except OSError as e:
         raise UgfabError(f"{path}: cannot read: {e.strerror}") from None
+
+
+def read_cell(path: Path, cellname: str) -> Group:
+    """One cell of a large library (the kit's are megabytes), as a library holding only
+    that cell: its text is cut out by brace matching before it is parsed."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise UgfabError(f"{path}: cannot read: {e.strerror}") from None
+    m = re.search(rf'\bcell\s*\(\s*"?{re.escape(cellname)}"?\s*\)\s*{{', text)
+    if not m:
+        raise UgfabError(f"{path}: no cell {cellname}")
+    depth, k = 0, m.end() - 1
+    for k in range(m.end() - 1, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[k], 0)
+        if depth == 0:
+            break
+    return parse_text(f'library ("{path.stem}") {{\n{text[m.start():k + 1]}\n}}\n', str(path))
 
 
 def numbers(v) -> list[float]:
@@ -165,18 +213,20 @@ def numbers(v) -> list[float]:
 @dataclass
 class Table:
     index_1: list[float]
-    index_2: list[float]
-    values: list[list[float]]
+    index_2: list[float]          # [] for a table over index_1 alone (input-pin power)
+    values: list[list[float]]     # values[i][j]; values[i][0] for a 1-D table
 
-    def at(self, x: float, y: float) -> float:
+    def at(self, x: float, y: float = 0.0) -> float:
         """Bilinear interpolation (linear extrapolation outside), as OpenSTA does."""
         i = _segment(self.index_1, x)
-        j = _segment(self.index_2, y)
         x0, x1 = self.index_1[i], self.index_1[i + 1]
-        y0, y1 = self.index_2[j], self.index_2[j + 1]
         tx = (x - x0) / (x1 - x0)
-        ty = (y - y0) / (y1 - y0)
         v = self.values
+        if not self.index_2:
+            return (1 - tx) * v[i][0] + tx * v[i + 1][0]
+        j = _segment(self.index_2, y)
+        y0, y1 = self.index_2[j], self.index_2[j + 1]
+        ty = (y - y0) / (y1 - y0)
         return ((1 - tx) * (1 - ty) * v[i][j] + tx * (1 - ty) * v[i + 1][j]
                 + (1 - tx) * ty * v[i][j + 1] + tx * ty * v[i + 1][j + 1])
 
@@ -189,36 +239,59 @@ def _segment(index: list[float], x: float) -> int:
 
 
 def table(g: Group) -> Table:
-    i1, i2 = numbers(g.get("index_1")), numbers(g.get("index_2"))
+    i1 = numbers(g.get("index_1"))
+    i2 = numbers(g.get("index_2")) if g.get("index_2") is not None else []
     flat = numbers(g.get("values"))
-    if len(flat) != len(i1) * len(i2):
-        raise UgfabError(f"liberty: {g.kind} has {len(flat)} values for a {len(i1)}x{len(i2)} table")
-    return Table(i1, i2, [flat[k * len(i2):(k + 1) * len(i2)] for k in range(len(i1))])
+    n2 = len(i2) or 1
+    if len(flat) != len(i1) * n2:
+        raise UgfabError(f"liberty: {g.kind} has {len(flat)} values for a {len(i1)}x{n2} table")
+    return Table(i1, i2, [flat[k * n2:(k + 1) * n2] for k in range(len(i1))])
 
 
 def cell(lib: Group, name: str) -> Group:
     return lib.one("cell", name)
 
 
-def arc_tables(lib: Group, cellname: str, out: str, related: str) -> dict[str, Table]:
+def timing_groups(lib: Group, cellname: str, out: str, related: str | None = None) -> list[Group]:
     pin = cell(lib, cellname).one("pin", out)
-    hits = [t for t in pin.all("timing") if t.get("related_pin") == related]
+    return [t for t in pin.all("timing") if related is None or t.get("related_pin") == related]
+
+
+def _pick(groups: list[Group], what: str, when: str | None) -> Group:
+    hits = [g for g in groups if when is None or g.get("when") == when]
     if len(hits) != 1:
-        raise UgfabError(f"liberty: {len(hits)} timing arcs {related}->{out} in {cellname}")
-    return {g.kind: table(g) for g in hits[0].groups if g.kind in TABLES}
+        raise UgfabError(f"liberty: {len(hits)} {what}" + (f" when {when}" if when else ""))
+    return hits[0]
+
+
+def arc_tables(lib: Group, cellname: str, out: str, related: str, when: str | None = None) -> dict[str, Table]:
+    """The timing tables of the group related -> out (the one with `when`, if several)."""
+    g = _pick(timing_groups(lib, cellname, out, related), f"timing groups {related}->{out} in {cellname}", when)
+    return {t.kind: table(t) for t in g.groups if t.kind in TABLES}
+
+
+def power_tables(lib: Group, cellname: str, pin: str, related: str | None = None,
+                 when: str | None = None) -> dict[str, Table]:
+    """rise_power/fall_power of an internal_power group: of output `pin` with related pin
+    `related`, or of input `pin` itself (related None)."""
+    groups = [g for g in cell(lib, cellname).one("pin", pin).all("internal_power")
+              if g.get("related_pin") == related]
+    g = _pick(groups, f"internal_power groups of {pin}" + (f" from {related}" if related else ""), when)
+    return {t.kind: table(t) for t in g.groups if t.kind in POWER_TABLES}
 
 
 # ----------------------------------------------------------------------------- comparison
 
 def _kind(attr: str, path: list[str]) -> str:
-    if attr in TABLES or path and path[-1].split("(")[0] in TABLES:
+    table_kind = path[-1].split("(")[0] if path else ""
+    if attr in TABLES or table_kind in TABLES or attr in _TIME_ATTRS:
         return "time"
+    if attr in POWER_TABLES or table_kind in POWER_TABLES:
+        return "energy"
     if attr in _CAP_ATTRS:
         return "cap"
-    if attr in _TIME_ATTRS:
-        return "time"
-    if attr in _POWER_ATTRS or (attr == "value" and path and path[-1].startswith("leakage_power")):
-        return "power"
+    if attr in _LEAKAGE_ATTRS or (attr == "value" and table_kind == "leakage_power"):
+        return "leakage"
     return "other"
 
 
@@ -433,9 +506,14 @@ class Writer:
         self.lines.append("    " * self.depth + "}")
 
     def table(self, kind: str, template: str, index_1, index_2, values):
+        """A table over index_1 x index_2, or over index_1 alone (index_2 None, values a
+        list), as the kit writes its power_inputs tables."""
         self.open(kind, f'"{template}"')
         self.cattr("index_1", _vec(index_1))
-        self.cattr("index_2", _vec(index_2))
+        if index_2 is None:
+            values = [values]
+        else:
+            self.cattr("index_2", _vec(index_2))
         pad = "    " * self.depth
         rows = [_vec(r) for r in values]
         self.lines.append(pad + "values(" + (", \\\n" + pad + "       ").join(rows) + ");")

@@ -93,6 +93,16 @@ def dut(cell: str, workdir: Path, pex: Path | None = None) -> Dut:
     return Dut(cell, st, pex, ports)
 
 
+def kit_subckt(name: str) -> tuple[list[str], str]:
+    """A kit cell's ports and .subckt text from the kit's SPICE netlist (w=...u, right
+    under the kit models' scale=1u)."""
+    from .flow import subckts
+    subs = subckts((kit.hd_dir() / "spice/sky130_fd_sc_hd.spice").read_text())
+    if name not in subs:
+        raise UgfabError(f"kit SPICE netlist: no .subckt {name}")
+    return subs[name]
+
+
 def supply_nodes(d: Dut, vdd: float) -> dict[str, float]:
     """Each supply pin gets its own source, so leakage can be summed per source."""
     t = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}

@@ -24,10 +24,14 @@ def write_views(cell: str, outdir: Path | None = None, jobs: int = 2, liberty: b
     shutil.copyfile(b.lef, written[0])
     written[1].write_text(netlist.cdl([cell]))
     if liberty and b.geometry.stick.pins:
-        from . import char, corners, datasheet, verilog
-        libs = char.characterise(cell, list(corners.LIBERTY_CORNERS), out, jobs=jobs)
+        from . import chain, char, corners, datasheet, verilog
+        libs = char.characterise(cell, list(corners.LIBERTY_CORNERS), out, jobs=jobs,
+                                 workdir=out / "_build" / "char")
         written += libs
         written.append(verilog.write(cell, out))
+        if cell == chain.CELL:
+            written.append(chain.write(cell, out / chain.REPORT_NAME.format(cell=cell),
+                                       out / "_build" / "chain", jobs, libdir=out)[0])
         written.append(datasheet.write(cell, out, out))
     shutil.rmtree(out / "_build")
     return written
@@ -47,7 +51,7 @@ def compare(cell: str, regenerated: Path) -> list[str]:
     """Differences between the committed views of a cell and a regenerated set."""
     committed = view_dir(cell)
     out: list[str] = []
-    for name in (f"{cell}.lef", f"{cell}.cdl", f"{cell}.v", f"{cell}.md"):
+    for name in (f"{cell}.lef", f"{cell}.cdl", f"{cell}.v", f"{cell}.md", f"{cell}.chain.md"):
         a, b = committed / name, regenerated / name
         if not b.exists() and not a.exists():
             continue

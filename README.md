@@ -32,8 +32,10 @@ rails 0.48 um wide, the kit's nwell, implant, hvtp and npc edges (`cells/templat
 ```sh
 ugfab stick cells/tgmux2.stk          # GDS and .mag into build/tgmux2/, Magic DRC, KLayout DRC, netgen LVS
 ugfab char tgmux2 --corners ss_n40C_1v60,ss_125C_1v60,ff_n40C_1v95   # Liberty per corner
+ugfab chain tgmux2                    # STA against SPICE along chains of pass gates: the buffering rule
 ugfab views [CELL...]                 # regenerate the committed views under views/<cell>/
 ugfab all                             # what `make` runs
+make bench                            # speed of `ugfab char` against a per-point bench, as a ratio
 ```
 
 Corner names are the kit's: `<process>_<temp>C_<v>v<mv>`, `n40C` = -40 C. Bad input (a
@@ -44,6 +46,42 @@ From Python: `ugfab.Stick` (with `ugfab.stick.parse` / `compile_stick`), `ugfab.
 (abutment arrays, odd rows mirrored), `ugfab.characterise` (Liberty per corner), and
 `ugfab.build.build` for the whole sign-off of one stick file.
 
+## Liberty
+
+Each cell's Liberty, one file per corner under `views/<cell>/`, is measured by our own
+ngspice runs on Magic's extraction with parasitic C; [docs/liberty.md](docs/liberty.md)
+defines every entry. In short: NLDM tables on a 15 x 15 slew x load grid that bilinear
+interpolation reads within 5 % or 2 ps at the centre of every grid cell; one timing group
+per related pin and sense, with `when` and `sdf_cond` where the sense depends on the other
+inputs (S -> Z of tgmux2, as the kit's mux2_1 writes S -> X); internal power in the kit's
+convention on the same grid, and for input toggles that move no output; leakage per
+state with every source counted and gmin too small to matter; pin capacitances; limits.
+A pass gate's data inputs are characterised behind the output resistance of the kit's
+`inv_1`, measured at each corner, so STA is pessimistic behind any stronger driver; how
+many pass gates may follow one another before a buffer is the cell's chain rule
+(`views/tgmux2/tgmux2.chain.md`, quoted in the datasheet). An independent bench
+(`tests/independent/`) re-measures every entry type with decks of its own.
+
+## Sign-off spec
+
+The values the flows and views are held to; `tests/test_spec.py` compares the Liberty
+files with this table.
+
+| item | value | rule |
+|---|---|---|
+| Liberty corners | tt_025C_1v80, tt_100C_1v80, ss_100C_1v60, ss_n40C_1v60, ss_125C_1v60, ff_n40C_1v95, ff_100C_1v95 | the kit's sky130_fd_sc_hd corners at 1.80, 1.60 and 1.95 V (the reference article's temperature pairs), and ss at 125 C, where the kit stops at 100 C |
+| max_transition, every input pin | 1.5 ns | the kit's default_max_transition |
+| max_capacitance, every output | per corner, below | the load at which the slowest output transition of any timing group, at the grid's fastest input slew, reaches max_transition (the kit's rule for its own cells) |
+| Liberty, committed against regenerated | 1 % | every figure |
+| interpolation | 5 % or 2 ps | whichever is larger, at grid-cell centres |
+| states sharing a timing group | 2 % | else the group is split by state |
+| leakage | moves < 1 % at a thousandth of the gmin used | at every state and corner |
+| chains of pass gates | STA/SPICE >= 0.90 | the largest chain that meets it is the rule |
+
+| corner | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
+|---|---|---|---|---|---|---|---|
+| max_capacitance, tgmux2 Z (fF) | 66.1 | 73.7 | 42.9 | 26.6 | 45.6 | 83.6 | 89.8 |
+
 ## Where things are
 
 | what | where |
@@ -52,7 +90,9 @@ From Python: `ugfab.Stick` (with `ugfab.stick.parse` / `compile_stick`), `ugfab.
 | the template (pitches, rows, rails, wells, implants) | `cells/template.toml` |
 | the design-rule table, with the kit's rule IDs | `cells/rules.toml` |
 | schematics (hdl21 + kit device names) | `src/ugfab/netlist.py` |
-| committed views: LEF, CDL, Verilog with specify, Liberty per corner, one-page datasheet | `views/<cell>/` (datasheet: `views/<cell>/<cell>.md`) |
+| committed views: LEF, CDL, Verilog with specify, Liberty per corner, one-page datasheet, chain report | `views/<cell>/` (datasheet: `views/<cell>/<cell>.md`) |
+| what each Liberty entry means | [docs/liberty.md](docs/liberty.md) |
+| the independent Liberty bench | `tests/independent/` |
 | test inputs we write | `tests/cases/`; taken from elsewhere: `tests/fixtures/` |
 
 Outputs (GDS, .mag, extraction, logs, routed results) go to `build/` and are never
@@ -65,11 +105,21 @@ asserts its rule categories ran) on tap|cell|tap, on two abutted mirrored rows, 
 rows shared with kit cells; netgen LVS against the hdl21 schematic; the extracted netlist
 simulated at three corners against the Verilog model; LEF pins on their own shapes and
 reachable from a met1 track; committed views equal to regenerated ones (Liberty within
-1 %); a KLayout XOR against every `sky130_fd_sc_hd` cell in 8 orientations (a copy is
-similarity >= 0.90 on diff, tap, poly, li1 and met1 at once); OpenSTA and an ORFS
-sky130hd block (8:1 tgmux2 tree with our tap as the well tap) through Magic DRC,
-KLayout DRC and netgen LVS. Damaged copies (a spacing cut, a contact removed, D0/D1
-swapped, a LEF pin moved, a Liberty delay halved) must each be caught.
+1 %, a gate shown to fail at 1.2 % for every kind of figure); a KLayout XOR against every
+`sky130_fd_sc_hd` cell in 8 orientations (a copy is similarity >= 0.90 on diff, tap,
+poly, li1 and met1 at once); OpenSTA and an ORFS sky130hd block (8:1 tgmux2 tree with our
+tap as the well tap, buffered as the chain rule says) through Magic DRC, KLayout DRC and
+netgen LVS. Damaged copies (a spacing cut, a contact removed, D0/D1 swapped, a LEF pin
+moved, a Liberty delay halved) must each be caught.
+
+Liberty: the grid read between its points against simulation at the coarsest cell of
+every table at every corner and at every cell centre at ss_n40C_1v60; leakage against a
+thousandfold lower gmin; the limits and corners against the sign-off table; states that
+share a group within 2 %; the chain rule against a fresh STA/SPICE run; and the
+independent bench (`tests/independent/`) at two points per group and corner for delays,
+transitions, senses and conditions, by small-signal AC for pin capacitance, per state for
+leakage, and per group for internal power, with damaged Liberty copies that it must
+catch.
 
 ## Packages
 

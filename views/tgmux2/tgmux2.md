@@ -18,58 +18,160 @@ is contended or floats, and the Verilog model gives X.
 nfet W = 0.65 um, pfet W = 1.00 um, L = 0.15 um.
 ```
 
-## Pins
+## Pins and limits
 
-| pin | direction | capacitance (fF) per corner |
-|---|---|---|
-| D0 | input | tt_025C_1v80 4.39, ss_n40C_1v60 4.29, ss_125C_1v60 4.64, ff_n40C_1v95 4.18 |
-| D1 | input | tt_025C_1v80 4.38, ss_n40C_1v60 4.29, ss_125C_1v60 4.64, ff_n40C_1v95 4.18 |
-| S | input | tt_025C_1v80 2.48, ss_n40C_1v60 2.30, ss_125C_1v60 2.45, ff_n40C_1v95 2.52 |
-| SB | input | tt_025C_1v80 2.46, ss_n40C_1v60 2.28, ss_125C_1v60 2.43, ff_n40C_1v95 2.50 |
-| Z | output | (drives) |
-| VPWR, VGND, VPB, VNB | supply | |
+Capacitance in fF; max_transition in ns, max_capacitance in fF.
+
+| pin | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
+|---|---|---|---|---|---|---|---|
+| D0 capacitance | 4.39 | 4.53 | 4.59 | 4.30 | 4.64 | 4.18 | 4.43 |
+| D0 max_transition | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 |
+| D1 capacitance | 4.39 | 4.53 | 4.59 | 4.29 | 4.64 | 4.18 | 4.43 |
+| D1 max_transition | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 |
+| S capacitance | 2.48 | 2.54 | 2.43 | 2.30 | 2.45 | 2.52 | 2.63 |
+| S max_transition | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 |
+| SB capacitance | 2.46 | 2.52 | 2.41 | 2.28 | 2.43 | 2.50 | 2.61 |
+| SB max_transition | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 | 1.5 |
+| Z max_capacitance | 66.1 | 73.7 | 42.9 | 26.6 | 45.6 | 83.6 | 89.8 |
+
+Supplies: VPWR, VGND, VPB, VNB.
+
+Data inputs are characterised behind the kit's `sky130_fd_sc_hd__inv_1`, pull-up / pull-down in kOhm: tt_025C_1v80 7.396 / 3.227, tt_100C_1v80 6.774 / 3.58, ss_100C_1v60 10.23 / 4.894, ss_n40C_1v60 14.05 / 4.028, ss_125C_1v60 9.78 / 5.037, ff_n40C_1v95 6.63 / 2.373, ff_100C_1v95 6.471 / 2.833. A stronger driver makes the tables pessimistic.
+
+**Rule: buffer after 4 stages (at most 4 tgmux2 in series behind a driver).** Measured in `tgmux2.chain.md`: STA against SPICE behind a kit driver.
 
 ## Timing at 0.1 ns input slew (20-80 %) and 5 fF load (ps)
 
-| arc | tt_025C_1v80 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 |
-|---|---|---|---|---|
-| D0 -> Z cell_rise | 53.4 | 91.7 | 72.9 | 35.2 |
-| D0 -> Z cell_fall | 49.6 | 71.8 | 66.8 | 36.3 |
-| D0 -> Z rise_transition | 140.6 | 196.0 | 155.2 | 133.4 |
-| D0 -> Z fall_transition | 84.0 | 59.5 | 89.7 | 79.6 |
-| D1 -> Z cell_rise | 53.1 | 91.4 | 72.7 | 35.0 |
-| D1 -> Z cell_fall | 49.5 | 71.7 | 66.7 | 36.2 |
-| D1 -> Z rise_transition | 140.5 | 195.8 | 155.1 | 133.3 |
-| D1 -> Z fall_transition | 84.1 | 59.7 | 89.9 | 79.8 |
-| S -> Z cell_rise | 81.0 | 115.4 | 96.4 | 70.6 |
-| S -> Z cell_fall | 58.2 | 76.5 | 78.0 | 40.9 |
-| S -> Z rise_transition | 79.9 | 123.1 | 97.2 | 76.7 |
-| S -> Z fall_transition | 43.6 | 43.5 | 55.8 | 38.1 |
-| SB -> Z cell_rise | 81.0 | 115.4 | 96.4 | 70.6 |
-| SB -> Z cell_fall | 58.2 | 76.5 | 78.0 | 40.9 |
-| SB -> Z rise_transition | 79.9 | 123.1 | 97.2 | 76.7 |
-| SB -> Z fall_transition | 43.6 | 43.5 | 55.8 | 38.1 |
+| group, table | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
+|---|---|---|---|---|---|---|---|
+| D0 -> Z cell_rise | 89.1 | 83.7 | 134.7 | 191.8 | 129.2 | 66.5 | 65.3 |
+| D0 -> Z cell_fall | 81.4 | 80.3 | 110.5 | 113.7 | 109.7 | 65.8 | 65.8 |
+| D0 -> Z rise_transition | 205.8 | 190.6 | 281.0 | 410.8 | 268.3 | 179.0 | 169.8 |
+| D0 -> Z fall_transition | 102.7 | 110.3 | 134.4 | 103.2 | 138.7 | 87.6 | 96.5 |
+| D1 -> Z cell_rise | 88.9 | 83.5 | 134.5 | 191.4 | 129.0 | 66.3 | 65.2 |
+| D1 -> Z cell_fall | 81.3 | 80.2 | 110.3 | 113.5 | 109.5 | 65.7 | 65.7 |
+| D1 -> Z rise_transition | 205.5 | 190.3 | 280.5 | 409.9 | 267.9 | 178.8 | 169.6 |
+| D1 -> Z fall_transition | 102.7 | 110.3 | 134.4 | 103.1 | 138.6 | 87.6 | 96.4 |
+| S -> Z when !D0&D1 cell_rise | 117.5 | 108.2 | 166.7 | 233.0 | 159.1 | 94.8 | 88.7 |
+| S -> Z when !D0&D1 cell_fall | 85.8 | 86.2 | 118.8 | 116.0 | 118.5 | 65.4 | 67.7 |
+| S -> Z when !D0&D1 rise_transition | 172.6 | 158.1 | 253.1 | 387.2 | 240.1 | 145.2 | 138.5 |
+| S -> Z when !D0&D1 fall_transition | 76.1 | 84.7 | 116.5 | 95.6 | 119.8 | 59.0 | 71.0 |
+| S -> Z when D0&!D1 cell_rise | 117.8 | 108.5 | 167.1 | 233.3 | 159.5 | 95.1 | 89.0 |
+| S -> Z when D0&!D1 cell_fall | 85.8 | 86.3 | 118.9 | 116.2 | 118.6 | 65.5 | 67.8 |
+| S -> Z when D0&!D1 rise_transition | 173.1 | 158.5 | 253.8 | 388.1 | 240.8 | 145.6 | 138.8 |
+| S -> Z when D0&!D1 fall_transition | 75.9 | 84.5 | 116.3 | 95.4 | 119.5 | 58.9 | 70.9 |
+| SB -> Z when D0&!D1 cell_rise | 117.8 | 108.5 | 167.1 | 233.3 | 159.5 | 95.1 | 89.0 |
+| SB -> Z when D0&!D1 cell_fall | 85.8 | 86.3 | 118.9 | 116.2 | 118.6 | 65.5 | 67.8 |
+| SB -> Z when D0&!D1 rise_transition | 173.1 | 158.5 | 253.8 | 388.1 | 240.8 | 145.6 | 138.8 |
+| SB -> Z when D0&!D1 fall_transition | 75.9 | 84.5 | 116.3 | 95.4 | 119.5 | 58.9 | 70.9 |
+| SB -> Z when !D0&D1 cell_rise | 117.5 | 108.2 | 166.7 | 233.0 | 159.1 | 94.8 | 88.7 |
+| SB -> Z when !D0&D1 cell_fall | 85.8 | 86.2 | 118.8 | 116.0 | 118.5 | 65.4 | 67.7 |
+| SB -> Z when !D0&D1 rise_transition | 172.6 | 158.1 | 253.1 | 387.2 | 240.1 | 145.2 | 138.5 |
+| SB -> Z when !D0&D1 fall_transition | 76.1 | 84.7 | 116.5 | 95.6 | 119.8 | 59.0 | 71.0 |
+
+States that share a group: its tables hold the largest; the smallest lies within this much of it (%, largest over every entry):
+
+| group | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
+|---|---|---|---|---|---|---|---|
+| D0 -> Z | 0.1089 | 0.1009 | 0.0935 | 0.1759 | 0.0944 | 0.1479 | 0.1802 |
+| D1 -> Z | 0.0805 | 0.0812 | 0.0716 | 0.1305 | 0.0755 | 0.1106 | 0.1534 |
+| S -> Z when !D0&D1 | one state | one state | one state | one state | one state | one state | one state |
+| S -> Z when D0&!D1 | one state | one state | one state | one state | one state | one state | one state |
+| SB -> Z when D0&!D1 | one state | one state | one state | one state | one state | one state | one state |
+| SB -> Z when !D0&D1 | one state | one state | one state | one state | one state | one state | one state |
+
+## Energy per transition at 0.1 ns and 5 fF (fJ, internal power)
+
+Kit convention (docs/liberty.md): what the supplies and drivers deliver minus the ½ C V² a power tool counts per toggle of each net.
+
+| group, edge | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
+|---|---|---|---|---|---|---|---|
+| D0 -> Z rise | 1.29 | 1.12 | 0.79 | 1.08 | 0.74 | 1.85 | 1.51 |
+| D0 -> Z fall | -0.52 | -0.36 | -0.19 | -0.48 | -0.14 | -0.95 | -0.62 |
+| D1 -> Z rise | 1.11 | 0.94 | 0.65 | 0.93 | 0.60 | 1.64 | 1.30 |
+| D1 -> Z fall | -0.43 | -0.27 | -0.12 | -0.41 | -0.07 | -0.85 | -0.52 |
+| S -> Z when !D0&D1 rise | 9.12 | 9.23 | 7.41 | 7.33 | 7.42 | 10.68 | 11.07 |
+| S -> Z when !D0&D1 fall | -5.98 | -5.95 | -4.51 | -4.44 | -4.52 | -7.28 | -6.90 |
+| S -> Z when D0&!D1 rise | 9.34 | 9.45 | 7.59 | 7.50 | 7.60 | 10.93 | 11.32 |
+| S -> Z when D0&!D1 fall | -6.17 | -6.13 | -4.66 | -4.58 | -4.67 | -7.48 | -7.11 |
+| SB -> Z when D0&!D1 rise | 9.34 | 9.45 | 7.59 | 7.50 | 7.60 | 10.93 | 11.32 |
+| SB -> Z when D0&!D1 fall | -6.17 | -6.13 | -4.66 | -4.58 | -4.67 | -7.48 | -7.11 |
+| SB -> Z when !D0&D1 rise | 9.12 | 9.23 | 7.41 | 7.33 | 7.42 | 10.68 | 11.07 |
+| SB -> Z when !D0&D1 fall | -5.98 | -5.95 | -4.51 | -4.44 | -4.52 | -7.28 | -6.90 |
+| D0 alone when !D1&S&!SB rise | -11.00 | -11.44 | -9.06 | -8.34 | -9.18 | -12.33 | -13.27 |
+| D0 alone when !D1&S&!SB fall | 2.13 | 2.16 | 1.80 | 1.75 | 1.81 | 2.32 | 2.40 |
+| D0 alone when D1&S&!SB rise | -11.68 | -12.11 | -9.59 | -8.87 | -9.71 | -13.13 | -14.06 |
+| D0 alone when D1&S&!SB fall | 2.80 | 2.83 | 2.34 | 2.29 | 2.34 | 3.12 | 3.18 |
+| D1 alone when !D0&!S&SB rise | -10.88 | -11.32 | -8.97 | -8.24 | -9.09 | -12.20 | -13.13 |
+| D1 alone when !D0&!S&SB fall | 2.20 | 2.23 | 1.86 | 1.81 | 1.87 | 2.40 | 2.48 |
+| D1 alone when D0&!S&SB rise | -11.65 | -12.09 | -9.58 | -8.85 | -9.69 | -13.10 | -14.03 |
+| D1 alone when D0&!S&SB fall | 2.97 | 3.00 | 2.47 | 2.42 | 2.47 | 3.31 | 3.37 |
+| S alone when !D0&!D1 rise | -2.58 | -2.81 | -1.97 | -1.60 | -2.03 | -3.10 | -3.61 |
+| S alone when !D0&!D1 fall | -2.57 | -2.82 | -1.96 | -1.61 | -2.03 | -3.10 | -3.61 |
+| S alone when D0&D1 rise | -2.00 | -2.04 | -1.52 | -1.46 | -1.53 | -2.42 | -2.49 |
+| S alone when D0&D1 fall | -1.78 | -1.83 | -1.34 | -1.29 | -1.36 | -2.18 | -2.24 |
 
 ## Which temperature is slower (measured, same process and supply)
 
+tt at 1.80 V, 25 C against 100 C:
+
+- D0 -> Z rise: 25 C is slower (89.1 against 83.7 ps)
+- D0 -> Z fall: 25 C is slower (81.4 against 80.3 ps)
+- D1 -> Z rise: 25 C is slower (88.9 against 83.5 ps)
+- D1 -> Z fall: 25 C is slower (81.3 against 80.2 ps)
+- S -> Z when !D0&D1 rise: 25 C is slower (117.5 against 108.2 ps)
+- S -> Z when !D0&D1 fall: 100 C is slower (86.2 against 85.8 ps)
+- S -> Z when D0&!D1 rise: 25 C is slower (117.8 against 108.5 ps)
+- S -> Z when D0&!D1 fall: 100 C is slower (86.3 against 85.8 ps)
+- SB -> Z when D0&!D1 rise: 25 C is slower (117.8 against 108.5 ps)
+- SB -> Z when D0&!D1 fall: 100 C is slower (86.3 against 85.8 ps)
+- SB -> Z when !D0&D1 rise: 25 C is slower (117.5 against 108.2 ps)
+- SB -> Z when !D0&D1 fall: 100 C is slower (86.2 against 85.8 ps)
+
 ss at 1.60 V, -40 C against 125 C:
 
-- D0 -> Z rise: -40 C is slower (91.7 against 72.9 ps)
-- D0 -> Z fall: -40 C is slower (71.8 against 66.8 ps)
-- D1 -> Z rise: -40 C is slower (91.4 against 72.7 ps)
-- D1 -> Z fall: -40 C is slower (71.7 against 66.7 ps)
-- S -> Z rise: -40 C is slower (115.4 against 96.4 ps)
-- S -> Z fall: 125 C is slower (78.0 against 76.5 ps)
-- SB -> Z rise: -40 C is slower (115.4 against 96.4 ps)
-- SB -> Z fall: 125 C is slower (78.0 against 76.5 ps)
+- D0 -> Z rise: -40 C is slower (191.8 against 129.2 ps)
+- D0 -> Z fall: -40 C is slower (113.7 against 109.7 ps)
+- D1 -> Z rise: -40 C is slower (191.4 against 129.0 ps)
+- D1 -> Z fall: -40 C is slower (113.5 against 109.5 ps)
+- S -> Z when !D0&D1 rise: -40 C is slower (233.0 against 159.1 ps)
+- S -> Z when !D0&D1 fall: 125 C is slower (118.5 against 116.0 ps)
+- S -> Z when D0&!D1 rise: -40 C is slower (233.3 against 159.5 ps)
+- S -> Z when D0&!D1 fall: 125 C is slower (118.6 against 116.2 ps)
+- SB -> Z when D0&!D1 rise: -40 C is slower (233.3 against 159.5 ps)
+- SB -> Z when D0&!D1 fall: 125 C is slower (118.6 against 116.2 ps)
+- SB -> Z when !D0&D1 rise: -40 C is slower (233.0 against 159.1 ps)
+- SB -> Z when !D0&D1 fall: 125 C is slower (118.5 against 116.0 ps)
 
-## Leakage
+ff at 1.95 V, -40 C against 100 C:
 
-| corner | cell_leakage_power (nW) |
-|---|---|
-| tt_025C_1v80 | 0.01577 |
-| ss_n40C_1v60 | 0.01064 |
-| ss_125C_1v60 | 0.06585 |
-| ff_n40C_1v95 | 0.02466 |
+- D0 -> Z rise: -40 C is slower (66.5 against 65.3 ps)
+- D0 -> Z fall: -40 C is slower (65.8 against 65.8 ps)
+- D1 -> Z rise: -40 C is slower (66.3 against 65.2 ps)
+- D1 -> Z fall: -40 C is slower (65.7 against 65.7 ps)
+- S -> Z when !D0&D1 rise: -40 C is slower (94.8 against 88.7 ps)
+- S -> Z when !D0&D1 fall: 100 C is slower (67.7 against 65.4 ps)
+- S -> Z when D0&!D1 rise: -40 C is slower (95.1 against 89.0 ps)
+- S -> Z when D0&!D1 fall: 100 C is slower (67.8 against 65.5 ps)
+- SB -> Z when D0&!D1 rise: -40 C is slower (95.1 against 89.0 ps)
+- SB -> Z when D0&!D1 fall: 100 C is slower (67.8 against 65.5 ps)
+- SB -> Z when !D0&D1 rise: -40 C is slower (94.8 against 88.7 ps)
+- SB -> Z when !D0&D1 fall: 100 C is slower (67.7 against 65.4 ps)
+
+## Leakage (pW)
+
+At gmin low enough not to matter; every source counted (docs/liberty.md).
+
+| | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
+|---|---|---|---|---|---|---|---|
+| cell_leakage_power | 2.809 | 22.67 | 9.459 | 0.3976 | 55.61 | 9.449 | 235.1 |
+| when !D0&!D1&!S&SB | 5.4 | 13.04 | 7.587 | 0.79 | 50.41 | 18.89 | 27.17 |
+| when !D0&!D1&S&!SB | 5.4 | 13.04 | 7.587 | 0.79 | 50.41 | 18.89 | 27.17 |
+| when !D0&D1&!S&SB | 2.913 | 35.08 | 11.8 | 0.3951 | 63.33 | 9.45 | 452.5 |
+| when !D0&D1&S&!SB | 2.914 | 35.66 | 12.32 | 0.3951 | 66.41 | 9.45 | 453.1 |
+| when D0&!D1&!S&SB | 2.914 | 35.66 | 12.32 | 0.3951 | 66.41 | 9.45 | 453.1 |
+| when D0&!D1&S&!SB | 2.913 | 35.08 | 11.8 | 0.3951 | 63.33 | 9.45 | 452.5 |
+| when D0&D1&!S&SB | 0.01 | 6.897 | 6.131 | 0.01 | 42.27 | 0.01 | 7.472 |
+| when D0&D1&S&!SB | 0.01 | 6.897 | 6.131 | 0.01 | 42.27 | 0.01 | 7.472 |
 
 Views: LEF, CDL, Verilog (with specify), Liberty per corner, under `views/tgmux2/`; stick source `cells/tgmux2.stk`. Generated by `ugfab views`; do not edit.
