@@ -16,7 +16,10 @@ from pathlib import Path
 
 from ugfab import char, corners, spicebench
 
-from tests.independent import bench
+# the independent bench lives with the tests (a package named `tests` in site-packages
+# would shadow the repository's, so its folder goes on the path instead)
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tests"))
+from independent import bench  # noqa: E402
 
 CELL = "tgmux2"
 CORNER = "tt_025C_1v80"

@@ -411,3 +411,42 @@ def test_interpolation_check_catches_a_halved_entry(coarsest, tmp_path):
     bad.write_text(text[:k] + liberty.fmt(float(m[1]) / 2) + text[k + len(m[1]):])
     miss = char.interpolation_misses(bad, CELL, coarsest[corner])
     assert miss and all("D0->Z" in x and "cell_fall" in x for x in miss), miss
+
+
+_NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e-?\d+)?")
+
+
+def figure_differences(a: str, b: str) -> list[str]:
+    """Lines of two generated pages that differ in words, or in a figure by more than 1 %
+    (or one unit of its last printed digit, which rounding can move)."""
+    la, lb = a.splitlines(), b.splitlines()
+    if len(la) != len(lb):
+        return [f"{len(la)} lines against {len(lb)}"]
+    out = []
+    for x, y in zip(la, lb):
+        if _NUM.sub("#", x) != _NUM.sub("#", y):
+            out.append(f"{x!r} != {y!r}")
+            continue
+        for p, q in zip(_NUM.findall(x), _NUM.findall(y)):
+            unit = 10.0 ** -(len(p.split(".")[1].split("e")[0]) if "." in p else 0)
+            if abs(float(p) - float(q)) > max(0.01 * abs(float(p)), unit * 1.0001):
+                out.append(f"{x!r} != {y!r}")
+                break
+    return out
+
+
+def test_figure_differences_gate():
+    assert figure_differences("| a | 86.7 | 1.5 |", "| a | 86.8 | 1.5 |") == []
+    assert figure_differences("| a | 86.7 | 1.5 |", "| a | 87.7 | 1.5 |")      # 1.2 %
+    assert figure_differences("| a | 86.7 |", "| b | 86.7 |")
+
+
+def test_datasheet_from_fresh_liberty_says_the_same(regenerated):
+    """The datasheet regenerated from a fresh characterisation (and the committed chain
+    report) gives the committed datasheet's figures within 1 %."""
+    import shutil
+
+    from ugfab import chain, datasheet
+    shutil.copy(chain.report_path(CELL), regenerated / chain.REPORT_NAME.format(cell=CELL))
+    fresh = datasheet.text(CELL, regenerated)
+    assert figure_differences((VIEWS / f"{CELL}.md").read_text(), fresh) == []

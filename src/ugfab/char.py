@@ -688,22 +688,17 @@ Internal power is in pJ (1 V x 1 pF), leakage at gmin {LEAK_GMIN:g} S.""")
     w.close()
     for p, v in spicebench.supply_nodes(d, c.vdd).items():
         w.cattr("voltage_map", f'"{p}"', fmt_v(v))
-    w.open("power_lut_template", f'"{liberty.POWER_INPUTS}"')
-    w.attr("variable_1", "input_transition_time", True)
-    w.cattr("index_1", _index_template(len(r.slews)))
-    w.close()
-    w.open("power_lut_template", f'"{liberty.POWER_OUTPUTS}"')
-    w.attr("variable_1", "input_transition_time", True)
-    w.attr("variable_2", "total_output_net_capacitance", True)
-    w.cattr("index_1", _index_template(len(r.slews)))
-    w.cattr("index_2", _index_template(len(r.loads)))
-    w.close()
-    w.open("lu_table_template", f'"{tmpl}"')
-    w.attr("variable_1", "input_net_transition", True)
-    w.attr("variable_2", "total_output_net_capacitance", True)
-    w.cattr("index_1", _index_template(len(r.slews)))
-    w.cattr("index_2", _index_template(len(r.loads)))
-    w.close()
+    sizes = (len(r.slews), len(r.loads))
+    for kind, name, variables in (
+            ("power_lut_template", liberty.POWER_INPUTS, ("input_transition_time",)),
+            ("power_lut_template", liberty.POWER_OUTPUTS, ("input_transition_time", "total_output_net_capacitance")),
+            ("lu_table_template", tmpl, ("input_net_transition", "total_output_net_capacitance"))):
+        w.open(kind, f'"{name}"')
+        for n, v in enumerate(variables, 1):
+            w.attr(f"variable_{n}", v, True)
+        for n, size in enumerate(sizes[:len(variables)], 1):
+            w.cattr(f"index_{n}", _index_template(size))
+        w.close()
 
     w.open("cell", f'"{d.cell}"')
     w.attr("area", st.width * st.height / 1e6)
