@@ -128,7 +128,7 @@ def text(cell: str, libdir: Path) -> str:
         out.append("")
 
     out += ["## Leakage (pW)", "", "At gmin low enough not to matter; every source counted (docs/liberty.md).", "",
-            head.replace("| |", "| |", 1), rule_line]
+            head, rule_line]
     out.append(_row("cell_leakage_power", [f"{float(cl.get('cell_leakage_power')) * 1000:.4g}" for cl in cells.values()]))
     for lp in cells[next(iter(cells))].all("leakage_power"):
         when = lp.get("when")

@@ -390,6 +390,50 @@ def _lex(s: str, pattern: re.Pattern) -> list[str]:
 _LIB_TOK = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]\.]*|[01]|[!'&*|+^()]")
 
 
+class _Cursor:
+    """Tokens with a cursor, and the pieces both condition grammars share: left-
+    associative binary levels and the primary (a bracket, a constant, a pin)."""
+
+    def __init__(self, toks: list[str], src: str):
+        self.toks, self.src, self.pos = toks, src, 0
+
+    def peek(self):
+        return self.toks[self.pos] if self.pos < len(self.toks) else None
+
+    def take(self):
+        t = self.peek()
+        if t is None:
+            raise ExprError(f"unexpected end of {self.src!r}")
+        self.pos += 1
+        return t
+
+    def binary(self, sub, ops: tuple, tag: str):
+        a = sub()
+        while self.peek() in ops:
+            self.take()
+            a = (tag, a, sub())
+        return a
+
+    def primary(self, top, consts: dict):
+        t = self.take()
+        if t == "(":
+            a = top()
+            if self.take() != ")":
+                raise ExprError(f"')' missing in {self.src!r}")
+            return a
+        if t.lower() in consts:
+            return ("const", consts[t.lower()])
+        if t[0].isalpha() or t[0] == "_":
+            return ("var", t)
+        raise ExprError(f"unexpected {t!r} in {self.src!r}")
+
+    def whole(self, top):
+        tree = top()
+        if self.peek() is not None:
+            raise ExprError(f"trailing {self.peek()!r} in {self.src!r}")
+        return tree
+
+
 def parse_bool(s: str):
     """Liberty boolean syntax (function, when) -> tree. Precedence: ! and ' (postfix) >
     ^ > & * and juxtaposition > | +."""
@@ -405,66 +449,28 @@ def parse_bool(s: str):
                 clean.append("&")
             continue
         clean.append(t)
-    pos = [0]
-
-    def peek():
-        return clean[pos[0]] if pos[0] < len(clean) else None
-
-    def take():
-        t = peek()
-        if t is None:
-            raise ExprError(f"unexpected end of {s!r}")
-        pos[0] += 1
-        return t
+    c = _Cursor(clean, s)
 
     def p_or():
-        a = p_and()
-        while peek() in ("|", "+"):
-            take()
-            a = ("or", a, p_and())
-        return a
+        return c.binary(p_and, ("|", "+"), "or")
 
     def p_and():
-        a = p_xor()
-        while peek() in ("&", "*"):
-            take()
-            a = ("and", a, p_xor())
-        return a
+        return c.binary(p_xor, ("&", "*"), "and")
 
     def p_xor():
-        a = p_unary()
-        while peek() == "^":
-            take()
-            a = ("xor", a, p_unary())
-        return a
+        return c.binary(p_unary, ("^",), "xor")
 
     def p_unary():
-        if peek() == "!":
-            take()
+        if c.peek() == "!":
+            c.take()
             return ("not", p_unary())
-        a = p_primary()
-        while peek() == "'":
-            take()
+        a = c.primary(p_or, {"0": False, "1": True})
+        while c.peek() == "'":
+            c.take()
             a = ("not", a)
         return a
 
-    def p_primary():
-        t = take()
-        if t == "(":
-            a = p_or()
-            if take() != ")":
-                raise ExprError(f"')' missing in {s!r}")
-            return a
-        if t in ("0", "1"):
-            return ("const", t == "1")
-        if t[0].isalpha() or t[0] == "_":
-            return ("var", t)
-        raise ExprError(f"unexpected {t!r} in {s!r}")
-
-    tree = p_or()
-    if peek() is not None:
-        raise ExprError(f"trailing {peek()!r} in {s!r}")
-    return tree
+    return c.whole(p_or)
 
 
 _V_TOK = re.compile(r"===|!==|==|!=|&&|\|\||1'b[01]|1'B[01]|[A-Za-z_][A-Za-z0-9_\[\]\.]*|[01]|[!~&|^()]")
@@ -472,71 +478,32 @@ _V_TOK = re.compile(r"===|!==|==|!=|&&|\|\||1'b[01]|1'B[01]|[A-Za-z_][A-Za-z0-9_
 
 def parse_verilog_cond(s: str):
     """Verilog condition syntax (sdf_cond, specify `if`) -> the same kind of tree."""
-    toks = [t for t in _lex(s.strip(), _V_TOK) if t != " "]
-    pos = [0]
-
-    def peek():
-        return toks[pos[0]] if pos[0] < len(toks) else None
-
-    def take():
-        t = peek()
-        if t is None:
-            raise ExprError(f"unexpected end of {s!r}")
-        pos[0] += 1
-        return t
+    c = _Cursor([t for t in _lex(s.strip(), _V_TOK) if t != " "], s)
 
     def p_or():
-        a = p_and()
-        while peek() in ("||", "|"):
-            take()
-            a = ("or", a, p_and())
-        return a
+        return c.binary(p_and, ("||", "|"), "or")
 
     def p_and():
-        a = p_xor()
-        while peek() in ("&&", "&"):
-            take()
-            a = ("and", a, p_xor())
-        return a
+        return c.binary(p_xor, ("&&", "&"), "and")
 
     def p_xor():
-        a = p_eq()
-        while peek() == "^":
-            take()
-            a = ("xor", a, p_eq())
-        return a
+        return c.binary(p_eq, ("^",), "xor")
 
     def p_eq():
         a = p_unary()
-        if peek() in ("==", "===", "!=", "!=="):
-            op = take()
+        if c.peek() in ("==", "===", "!=", "!=="):
+            op = c.take()
             b = p_unary()
             a = ("not", ("xor", a, b)) if op in ("==", "===") else ("xor", a, b)
         return a
 
     def p_unary():
-        if peek() in ("!", "~"):
-            take()
+        if c.peek() in ("!", "~"):
+            c.take()
             return ("not", p_unary())
-        return p_primary()
+        return c.primary(p_or, {"0": False, "1": True, "1'b0": False, "1'b1": True})
 
-    def p_primary():
-        t = take()
-        if t == "(":
-            a = p_or()
-            if take() != ")":
-                raise ExprError(f"')' missing in {s!r}")
-            return a
-        if t.lower() in ("1'b0", "1'b1", "0", "1"):
-            return ("const", t[-1] == "1")
-        if t[0].isalpha() or t[0] == "_":
-            return ("var", t)
-        raise ExprError(f"unexpected {t!r} in {s!r}")
-
-    tree = p_or()
-    if peek() is not None:
-        raise ExprError(f"trailing {peek()!r} in {s!r}")
-    return tree
+    return c.whole(p_or)
 
 
 def evaluate(tree, levels: dict[str, bool]) -> bool:

@@ -50,7 +50,7 @@ From Python: `ugfab.Stick` (with `ugfab.stick.parse` / `compile_stick`), `ugfab.
 
 Each cell's Liberty, one file per corner under `views/<cell>/`, is measured by our own
 ngspice runs on Magic's extraction with parasitic C; [docs/liberty.md](docs/liberty.md)
-defines every entry. In short: NLDM tables on a 15 x 15 slew x load grid that bilinear
+defines every entry. In short: NLDM tables on a slew x load grid (`char.SLEWS`, `char.LOADS`) that bilinear
 interpolation reads within 5 % or 2 ps at the centre of every grid cell; one timing group
 per related pin and sense, with `when` and `sdf_cond` where the sense depends on the other
 inputs (S -> Z of tgmux2, as the kit's mux2_1 writes S -> X); internal power in the kit's
