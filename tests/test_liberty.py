@@ -447,6 +447,6 @@ def test_datasheet_from_fresh_liberty_says_the_same(regenerated):
     import shutil
 
     from ugfab import chain, datasheet
-    shutil.copy(chain.report_path(CELL), regenerated / chain.REPORT_NAME.format(cell=CELL))
+    shutil.copy(chain.report_path(CELL), chain.report_path(CELL, regenerated))
     fresh = datasheet.text(CELL, regenerated)
     assert figure_differences((VIEWS / f"{CELL}.md").read_text(), fresh) == []

@@ -66,8 +66,9 @@ SETTLE_TOL = 0.02
 REPORT_NAME = "{cell}.chain.md"
 
 
-def report_path(cell: str = CELL) -> Path:
-    return tech.view_dir(cell) / REPORT_NAME.format(cell=cell)
+def report_path(cell: str = CELL, viewdir: Path | None = None) -> Path:
+    """The chain report among a cell's views (default: the committed views/<cell>/)."""
+    return (Path(viewdir) if viewdir else tech.view_dir(cell)) / REPORT_NAME.format(cell=cell)
 
 
 @dataclass(frozen=True)
@@ -348,7 +349,7 @@ def rule(cell: str, viewdir: Path | None = None) -> int | None:
     """The "buffer after k stages" of a cell's chain report in viewdir (default: the
     committed views); None if the cell has no chain report (a cell that is not a pass
     gate). 0 means not even one stage is timed right."""
-    p = (Path(viewdir) if viewdir else tech.view_dir(cell)) / REPORT_NAME.format(cell=cell)
+    p = report_path(cell, viewdir)
     if not p.exists():
         return None
     return read_report(p)[1]

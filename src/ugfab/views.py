@@ -30,7 +30,7 @@ def write_views(cell: str, outdir: Path | None = None, jobs: int = 2, liberty: b
         written += libs
         written.append(verilog.write(cell, out))
         if cell == chain.CELL:
-            written.append(chain.write(cell, out / chain.REPORT_NAME.format(cell=cell),
+            written.append(chain.write(cell, chain.report_path(cell, out),
                                        out / "_build" / "chain", jobs, libdir=out)[0])
         written.append(datasheet.write(cell, out, out))
     shutil.rmtree(out / "_build")
