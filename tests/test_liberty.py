@@ -413,26 +413,9 @@ def test_interpolation_check_catches_a_halved_entry(coarsest, tmp_path):
     assert miss and all("D0->Z" in x and "cell_fall" in x for x in miss), miss
 
 
-_NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e-?\d+)?")
-
-
 def figure_differences(a: str, b: str) -> list[str]:
-    """Lines of two generated pages that differ in words, or in a figure by more than 1 %
-    (or one unit of its last printed digit, which rounding can move)."""
-    la, lb = a.splitlines(), b.splitlines()
-    if len(la) != len(lb):
-        return [f"{len(la)} lines against {len(lb)}"]
-    out = []
-    for x, y in zip(la, lb):
-        if _NUM.sub("#", x) != _NUM.sub("#", y):
-            out.append(f"{x!r} != {y!r}")
-            continue
-        for p, q in zip(_NUM.findall(x), _NUM.findall(y)):
-            unit = 10.0 ** -(len(p.split(".")[1].split("e")[0]) if "." in p else 0)
-            if abs(float(p) - float(q)) > max(0.01 * abs(float(p)), unit * 1.0001):
-                out.append(f"{x!r} != {y!r}")
-                break
-    return out
+    """The datasheet's figures: within 1 %, the Liberty comparison's tolerance."""
+    return views.figure_differences(a, b, liberty.TOL_REL)
 
 
 def test_figure_differences_gate():
@@ -443,10 +426,12 @@ def test_figure_differences_gate():
 
 def test_datasheet_from_fresh_liberty_says_the_same(regenerated):
     """The datasheet regenerated from a fresh characterisation (and the committed chain
-    report) gives the committed datasheet's figures within 1 %."""
+    report and inversion record) gives the committed datasheet's figures within 1 %."""
     import shutil
 
-    from ugfab import chain, datasheet
+    from ugfab import chain, datasheet, inversion
     shutil.copy(chain.report_path(CELL), chain.report_path(CELL, regenerated))
+    # the cold-against-hot record is not from the Liberty; tests/test_invert.py holds it
+    shutil.copy(VIEWS / inversion.file_name(CELL), regenerated)
     fresh = datasheet.text(CELL, regenerated)
     assert figure_differences((VIEWS / f"{CELL}.md").read_text(), fresh) == []

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from ugfab import char, corners, liberty, tech
+from ugfab import char, corners, kitinv1, liberty, tech
 from ugfab.kit import UgfabError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -109,16 +109,7 @@ def test_every_kit_corner_at_our_supplies_has_ours_beside_it(kit):
 
 def article_pairs() -> list[tuple[str, float, float, float]]:
     """(process, supply, cold C, hot C) of the reference article's temperature pairs."""
-    text = ARTICLE.read_text()
-    m = re.search(r"TT는 (\d+)°C와 (\d+)°C, 나머지는 [−-](\d+)°C와 (\d+)°C", text)
-    temps = {"TT": (float(m[1]), float(m[2]))}
-    other = (-float(m[3]), float(m[4]))
-    table = text[m.end():]
-    pairs = []
-    for p, v in re.findall(r"^(SS|TT|FF), (\d\.\d\d) V", table, re.M):
-        cold, hot = temps.get(p, other)
-        pairs.append((p.lower(), float(v), cold, hot))
-    return pairs
+    return [(p.process, p.vdd, p.cold, p.hot) for p in kitinv1.published(ARTICLE).pairs]
 
 
 def test_reference_temperature_pairs_can_be_read_from_our_files():

@@ -65,6 +65,20 @@ SETTLE_PER_DRIVER = 6
 SETTLE_TOL = 0.02
 STEPS = 1000                            # print step = stop time / STEPS; bounds the time step
 
+
+@dataclass(frozen=True)
+class TimePlan:
+    """How long the arcs' levels are held (T_HOLD + ...), the time step (stop time /
+    steps) and how close to its rail an output must be before each edge (fraction of VDD).
+    An output a fraction f short of its rail when the next edge starts crosses 50 % early,
+    by about f/2 of its delay."""
+    hold: float = T_HOLD
+    steps: int = STEPS
+    settle_tol: float = SETTLE_TOL
+
+
+PLAN = TimePlan()
+
 CAP_SLEW = 0.1                          # ns; input ramps of the pin-capacitance runs
 C_OPEN = 1e-18                          # F; "no load" (ngspice wants a capacitor value)
 
@@ -351,21 +365,22 @@ def _charges(srcs: list[str]) -> tuple[list[str], list[str]]:
     return lines, fields
 
 
-def _time_plan(ramps: str, cls: str, driven) -> list[str]:
+def _time_plan(ramps: str, cls: str, driven, plan: TimePlan) -> list[str]:
     r = f"({R_SETTLE:g} + {SETTLE_PER_DRIVER}*$rdrv)" if driven else f"{R_SETTLE:g}"
     return [f"foreach ramp {ramps}",
             f" foreach cl {cls}",
-            f"  let pw = {T_HOLD:g} + $ramp + {r}*$cl",
+            f"  let pw = {plan.hold:g} + $ramp + {r}*$cl",
             f"  let tstop = {T_START:g} + 2*$ramp + 2*pw",
-            f"  let tstep = tstop/{STEPS}",
+            f"  let tstep = tstop/{plan.steps}",
             f"  let t2 = {T_START:g} + $ramp + pw",
             "  let tsb = tstop - tstep"]
 
 
 def deck(d: Dut, c: _corners.Corner, slews, loads, exps: list[Experiment],
          quiet: list[Experiment] = (), caps: bool = True, leakage: bool = True,
-         leak_gmin: float = LEAK_GMIN, driven: list[str] = ()) -> str:
-    """driven: the data inputs, behind DRIVER's resistance measured in the session."""
+         leak_gmin: float = LEAK_GMIN, driven: list[str] = (), plan: TimePlan = PLAN) -> str:
+    """driven: the data inputs, behind DRIVER's resistance measured in the session;
+    plan: the arcs' time plan."""
     vdd = c.vdd
     lo, mid, hi = SLEW_LOW * vdd, DELAY_AT * vdd, SLEW_HIGH * vdd
     outs = d.outputs
@@ -381,7 +396,7 @@ def deck(d: Dut, c: _corners.Corner, slews, loads, exps: list[Experiment],
     L += probe_ctl
     ramps = " ".join(f"{s * 1e-9 * RAMP_PER_SLEW:.6e}" for s in slews)
     if exps:
-        L += _time_plan(ramps, " ".join(f"{x * 1e-12:.6e}" for x in loads), driven)
+        L += _time_plan(ramps, " ".join(f"{x * 1e-12:.6e}" for x in loads), driven, plan)
         for k, e in enumerate(exps):
             z, p = node(e.out), src(d, e.pin, driven)
             rise_edge, fall_edge = ("rise", "fall") if e.follows else ("fall", "rise")
@@ -402,7 +417,7 @@ def deck(d: Dut, c: _corners.Corner, slews, loads, exps: list[Experiment],
         L += [" end", "end"]
     if quiet:
         # no output moves: the load is a typical one, the settling that of a small load
-        L += _time_plan(ramps, f"{REF_LOAD * 1e-12:.6e}", driven)
+        L += _time_plan(ramps, f"{REF_LOAD * 1e-12:.6e}", driven, plan)
         for k, e in enumerate(quiet):
             L += [f"  alter c{node(o)} = $cl" for o in outs]
             L += ["  " + s for s in _alter_inputs(d, vdd, levels(d, dict(e.state)), _moving(d, e.pin),
@@ -497,15 +512,16 @@ def _window_energies(d: Dut, vdd: float, e: Experiment, qs: list[float], caps: d
 
 def simulate(d: Dut, c: _corners.Corner, rundir: Path, slews=SLEWS, loads=LOADS,
              pins: list[str] | None = None, caps: bool = True, leakage: bool = True,
-             power: bool = True, leak_gmin: float = LEAK_GMIN) -> CornerResult:
+             power: bool = True, leak_gmin: float = LEAK_GMIN, plan: TimePlan = PLAN) -> CornerResult:
     """One corner in one ngspice session. Internal power needs the capacitances, so
-    `power` implies `caps`."""
+    `power` implies `caps`. `plan` times the arcs (NotSettled says when an output did not
+    reach its rail within it)."""
     t0 = time.monotonic()
     caps = caps or power
     exps = experiments(d, pins)
     quiet = quiet_toggles(d) if power else []
     driven = data_inputs(d) if exps or quiet else []
-    out = spicebench.run(deck(d, c, slews, loads, exps, quiet, caps, leakage, leak_gmin, driven),
+    out = spicebench.run(deck(d, c, slews, loads, exps, quiet, caps, leakage, leak_gmin, driven, plan),
                          rundir, f"char_{c.name}")
     where = f"ngspice {rundir}/char_{c.name}.log"
     vdd = c.vdd
@@ -525,7 +541,7 @@ def simulate(d: Dut, c: _corners.Corner, rundir: Path, slews=SLEWS, loads=LOADS,
         j = _index(cl, loads, 1e-12)
         want_a, want_b = (vdd, 0.0) if e.follows else (0.0, vdd)
         _settled(where, f"{e.pin}->{e.out} at slew {slews[i]} ns, load {loads[j]} pF", vdd,
-                 (va, vb), (want_a, want_b))
+                 (va, vb), (want_a, want_b), plan.settle_tol)
         vals = {"cell_rise": dr * 1e9, "cell_fall": df * 1e9,
                 "rise_transition": tr * 1e9, "fall_transition": tf * 1e9}
         if power:
@@ -549,9 +565,13 @@ def simulate(d: Dut, c: _corners.Corner, rundir: Path, slews=SLEWS, loads=LOADS,
                         rdrv, time.monotonic() - t0)
 
 
-def _settled(where: str, what: str, vdd: float, got, want):
-    if any(abs(g - w) > SETTLE_TOL * vdd for g, w in zip(got, want)):
-        raise UgfabError(f"{where}: {what} does not settle "
+class NotSettled(UgfabError):
+    """An output did not reach its rail within the time plan."""
+
+
+def _settled(where: str, what: str, vdd: float, got, want, tol: float = SETTLE_TOL):
+    if any(abs(g - w) > tol * vdd for g, w in zip(got, want)):
+        raise NotSettled(f"{where}: {what} does not settle "
                          f"({', '.join(f'{g:.3f} V' for g in got)}); raise R_SETTLE")
 
 

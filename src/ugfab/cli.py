@@ -69,12 +69,64 @@ def _chain(args) -> int:
     return 0
 
 
+def _invert(args) -> int:
+    from . import inversion
+    vdds = inversion.parse_vdds(args.vdd)
+    temps = inversion.parse_temps(args.temps)
+    rows = inversion.invert(args.cell, vdds, args.process, temps, args.slew, args.load, jobs=args.jobs)
+    print(inversion.table(rows, args.slew, args.load))
+    if args.csv:
+        print(inversion.write_csv(rows, Path(args.csv)))
+    return 0
+
+
+def _kit_inv1(args) -> int:
+    from . import kitinv1
+    print(kitinv1.write(Path(args.out) if args.out else kitinv1.REPORT, jobs=args.jobs))
+    return 0
+
+
+def _probe(args) -> int:
+    from . import probing
+    # every pair is checked before anything runs, so bad input costs no simulation
+    pairs = [probing.pair(x) for x in args.pair or []] + [probing.cell_pair(c) for c in args.cell or []]
+    pairs = pairs or [probing.pair(f"{p}/{n}") for p, n in probing.DEFAULT_PAIRS]
+    rows = (probing.read_csv(Path(args.source)) if args.source
+            else probing.probe(jobs=args.jobs, settings=args.ngspice))
+    print(probing.table(rows))
+    print()
+    for p, n in pairs:
+        print(probing.choice(rows, p, n))
+    if args.csv:
+        print(probing.write_csv(rows, Path(args.csv)))
+    return 0
+
+
 def _all(args) -> int:
     from . import summary
     return summary.main(jobs=args.jobs)
 
 
+def _inv_defaults(name: str):
+    from . import inversion
+    return getattr(inversion, name)
+
+
+def _joined(argv: list[str]) -> list[str]:
+    """`--temps -40,125` as `--temps=-40,125`: argparse takes a value that starts with a
+    minus sign and is not a plain number for an option."""
+    out, it = [], iter(argv)
+    for a in it:
+        if a in ("--temps", "--vdd"):
+            nxt = next(it, None)
+            out.append(a if nxt is None else f"{a}={nxt}")
+        else:
+            out.append(a)
+    return out
+
+
 def main(argv: list[str] | None = None) -> int:
+    argv = _joined(sys.argv[1:] if argv is None else list(argv))
     ap = argparse.ArgumentParser(prog="ugfab", description=__doc__)
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("stick", help="stick file -> GDS and .mag, Magic DRC, netgen LVS")
@@ -97,6 +149,33 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("-o", "--out", help="report path (default views/<cell>/<cell>.chain.md)")
     p.add_argument("-j", "--jobs", type=int, default=2)
     p.set_defaults(func=_chain)
+    p = sub.add_parser("invert", help="which temperature is slower, per arc, edge and supply, measured")
+    p.add_argument("cell", help="one of ours (cells/<cell>.stk) or a kit cell, e.g. sky130_fd_sc_hd__inv_1")
+    p.add_argument("--vdd", default=",".join(f"{v:.2f}" for v in _inv_defaults("DEFAULT_VDDS")),
+                   help="comma-separated supplies, V (1.2-2.0)")
+    p.add_argument("--process", default=_inv_defaults("DEFAULT_PROCESS"),
+                   help="model corner of the kit's sky130.lib.spice: tt, ss, ff, sf or fs")
+    p.add_argument("--temps", default=",".join(f"{t:g}" for t in _inv_defaults("DEFAULT_TEMPS")),
+                   help="cold,hot in C")
+    p.add_argument("--slew", type=float, default=_inv_defaults("DEFAULT_SLEW_NS"), help="input slew (20-80 %%), ns")
+    p.add_argument("--load", type=float, default=_inv_defaults("DEFAULT_LOAD_FF"), help="output load, fF")
+    p.add_argument("--csv", help="write the table as CSV")
+    p.add_argument("-j", "--jobs", type=int, default=2)
+    p.set_defaults(func=_invert)
+    p = sub.add_parser("kit-inv1", help="docs/kit-inv1.md: the kit's inv_1 re-simulated beside the published table")
+    p.add_argument("-o", "--out", help="report path (default docs/kit-inv1.md)")
+    p.add_argument("-j", "--jobs", type=int, default=2)
+    p.set_defaults(func=_kit_inv1)
+    p = sub.add_parser("probe", help="the devices our cells use at every process corner; where the pfet is strongest")
+    p.add_argument("--csv", metavar="FILE", help="write the record, one row per point (views/probe.csv)")
+    p.add_argument("--pair", metavar="PFET/NFET", action="append",
+                   help="choose the corner for this pair (repeatable; default pfet_01v8_hvt/nfet_01v8 and pfet_01v8/nfet_01v8)")
+    p.add_argument("--cell", action="append", help="choose the corner for the pair this cell of ours uses (repeatable)")
+    p.add_argument("--from", dest="source", metavar="FILE", help="choose from this CSV record instead of simulating")
+    p.add_argument("--ngspice", default="kit", metavar="SETTINGS",
+                   help="kit: the kit's spinit, as our cell benches run (default); lab: ngspice as it comes, as the reference lab ran it")
+    p.add_argument("-j", "--jobs", type=int, default=2)
+    p.set_defaults(func=_probe)
     p = sub.add_parser("all", help="every cell through layout, sign-off and views, with a summary")
     p.add_argument("-j", "--jobs", type=int, default=2)
     p.set_defaults(func=_all)

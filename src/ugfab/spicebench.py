@@ -20,7 +20,7 @@ import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import build, corners, kit, magic, stick
@@ -93,6 +93,60 @@ def dut(cell: str, workdir: Path, pex: Path | None = None) -> Dut:
     return Dut(cell, st, pex, ports)
 
 
+@dataclass
+class KitPins:
+    """A kit cell's pins and functions as a Dut needs them (what a stick gives for ours),
+    read from the kit's typical Liberty."""
+    name: str
+    pins: list                # (name, direction), in the Liberty's order
+    functions: dict
+    supply_pins: list
+    complements: dict = field(default_factory=dict)
+
+    def pin_names(self, direction: str | None = None) -> list[str]:
+        return [n for n, d in self.pins if direction is None or d == direction]
+
+
+# the kit corner whose Liberty names a kit cell's pins (every corner names the same)
+KIT_PIN_CORNER = "tt_025C_1v80"
+
+
+def kit_pins(cell: str) -> KitPins:
+    """A kit cell's pins from its SPICE netlist and typical Liberty; combinational only."""
+    from . import liberty
+    try:
+        ports, _text = kit_subckt(cell)
+    except UgfabError:
+        raise UgfabError(f"cell '{cell}': not a cell of the kit's sky130_fd_sc_hd SPICE netlist") from None
+    lib = liberty.read_cell(kit.hd_lib(KIT_PIN_CORNER), cell)
+    cg = liberty.cell(lib, cell)
+    if cg.all("ff") or cg.all("latch") or cg.all("statetable"):
+        raise UgfabError(f"cell '{cell}': sequential; only combinational kit cells can be benched")
+    pins, funcs = [], {}
+    for g in cg.all("pin"):
+        d = g.get("direction")
+        if d not in ("input", "output"):
+            raise UgfabError(f"cell '{cell}': pin {g.args[0]} is {d}; only inputs and outputs can be benched")
+        if d == "output":
+            if g.get("three_state") is not None or not g.get("function"):
+                raise UgfabError(f"cell '{cell}': output {g.args[0]} has no combinational function")
+            funcs[g.args[0]] = g.get("function")
+        pins.append((g.args[0], d))
+    return KitPins(cell, pins, funcs, [p for p in ports if p not in dict(pins)])
+
+
+def kit_dut(cell: str, workdir: Path) -> Dut:
+    """A kit cell's own SPICE netlist (devices, no parasitics: the kit ships none) as a
+    Dut, for benches that put it beside ours."""
+    pins = kit_pins(cell)
+    ports, text = kit_subckt(cell)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    net = (workdir / f"{cell}.spice").resolve()
+    net.write_text(f"* {cell} from the kit's sky130_fd_sc_hd.spice\n{text}")
+    return Dut(cell, pins, net, ports)
+
+
 def kit_subckt(name: str) -> tuple[list[str], str]:
     """A kit cell's ports and .subckt text from the kit's SPICE netlist (w=...u, right
     under the kit models' scale=1u)."""
@@ -128,11 +182,11 @@ def instance(d: Dut, name: str = "Xdut") -> str:
     return f"{name} " + " ".join(node(p) for p in d.ports) + f" {d.cell}"
 
 
-def run(deck: str, rundir: Path, name: str) -> str:
+def run(deck: str, rundir: Path, name: str, spiceinit: str = SPICEINIT) -> str:
     """Run one ngspice session in rundir and return its stdout."""
     rundir = Path(rundir)
     rundir.mkdir(parents=True, exist_ok=True)
-    (rundir / ".spiceinit").write_text(SPICEINIT)
+    (rundir / ".spiceinit").write_text(spiceinit)
     sp = rundir / f"{name}.sp"
     sp.write_text(deck)
     env = {**os.environ, "OMP_NUM_THREADS": "1"}

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import difflib
+import re
 import shutil
 from pathlib import Path
 
@@ -24,7 +25,7 @@ def write_views(cell: str, outdir: Path | None = None, jobs: int = 2, liberty: b
     shutil.copyfile(b.lef, written[0])
     written[1].write_text(netlist.cdl([cell]))
     if liberty and b.geometry.stick.pins:
-        from . import chain, char, corners, datasheet, verilog
+        from . import chain, char, corners, datasheet, inversion, slowfast, verilog
         libs = char.characterise(cell, list(corners.LIBERTY_CORNERS), out, jobs=jobs,
                                  workdir=out / "_build" / "char")
         written += libs
@@ -32,6 +33,9 @@ def write_views(cell: str, outdir: Path | None = None, jobs: int = 2, liberty: b
         if cell == chain.CELL:
             written.append(chain.write(cell, chain.report_path(cell, out),
                                        out / "_build" / "chain", jobs, libdir=out)[0])
+        written.append(slowfast.write(cell, out, out))
+        written.append(inversion.write_csv(inversion.invert(cell, jobs=jobs, workdir=out / "_build" / "invert"),
+                                        out / inversion.file_name(cell)))
         written.append(datasheet.write(cell, out, out))
     shutil.rmtree(out / "_build")
     return written
@@ -47,11 +51,35 @@ def text_differences(committed: Path, regenerated: Path) -> list[str]:
     return list(difflib.unified_diff(a, b, str(committed), str(regenerated), lineterm="", n=0))
 
 
+_NUM = re.compile(r"-?\d+(?:\.\d+)?(?:e-?\d+)?")
+
+
+def figure_differences(a: str, b: str, rel: float) -> list[str]:
+    """Lines of two generated pages that differ in words, or in a figure by more than rel
+    of it (or one unit of its last printed digit, which rounding can move)."""
+    la, lb = a.splitlines(), b.splitlines()
+    if len(la) != len(lb):
+        return [f"{len(la)} lines against {len(lb)}"]
+    out = []
+    for x, y in zip(la, lb):
+        if _NUM.sub("#", x) != _NUM.sub("#", y):
+            out.append(f"{x!r} != {y!r}")
+            continue
+        for p, q in zip(_NUM.findall(x), _NUM.findall(y)):
+            unit = 10.0 ** -(len(p.split(".")[1].split("e")[0]) if "." in p else 0)
+            if abs(float(p) - float(q)) > max(rel * abs(float(p)), unit * 1.0001):
+                out.append(f"{x!r} != {y!r}")
+                break
+    return out
+
+
 def compare(cell: str, regenerated: Path) -> list[str]:
     """Differences between the committed views of a cell and a regenerated set."""
+    from . import inversion, slowfast
     committed = view_dir(cell)
     out: list[str] = []
-    for name in (f"{cell}.lef", f"{cell}.cdl", f"{cell}.v", f"{cell}.md", f"{cell}.chain.md"):
+    for name in (f"{cell}.lef", f"{cell}.cdl", f"{cell}.v", f"{cell}.md", f"{cell}.chain.md",
+                 slowfast.file_name(cell), inversion.file_name(cell)):
         a, b = committed / name, regenerated / name
         if not b.exists() and not a.exists():
             continue

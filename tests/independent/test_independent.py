@@ -29,8 +29,11 @@ from . import libread as L
 
 CELL = "tgmux2"
 CORNERS = B.lib_corners(CELL)
+# every writer of what the independent benches check: the characteriser and what it
+# writes, the device probe, `ugfab invert` and the kit-inv1 report
 FORBIDDEN = ("ugfab.char", "ugfab.spicebench", "ugfab.functional", "ugfab.views",
-             "ugfab.verilog", "ugfab.datasheet", "ugfab.liberty")
+             "ugfab.verilog", "ugfab.datasheet", "ugfab.liberty", "ugfab.probing",
+             "ugfab.inversion", "ugfab.kitinv1", "ugfab.slowfast")
 
 
 @dataclass
@@ -479,12 +482,15 @@ def test_cell_and_corner_reading():
     assert B.corner("ff_100C_1v95").vdd == pytest.approx(1.95)
 
 
-def test_nothing_of_the_characteriser_is_imported():
+def test_nothing_of_the_writers_is_imported():
     here = Path(__file__).resolve().parent
     code = ("import sys; sys.path.insert(0, %r)\n"
-            "import independent.bench, independent.libread, independent.test_independent\n"
+            "import importlib, pathlib\n"
+            "for f in sorted(pathlib.Path(%r).glob('[!_]*.py')):\n"
+            "    importlib.import_module('independent.' + f.stem)\n"
             "import ugfab.build, ugfab.magic, ugfab.kit\n"      # what make_dut imports when it runs
-            "print(' '.join(sorted(m for m in sys.modules if m.startswith('ugfab'))))\n" % str(here.parent))
+            "print(' '.join(sorted(m for m in sys.modules if m.startswith('ugfab'))))\n"
+            % (str(here.parent), str(here)))
     out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True).stdout
     loaded = out.split()
     assert "ugfab.build" in loaded

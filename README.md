@@ -33,6 +33,10 @@ rails 0.48 um wide, the kit's nwell, implant, hvtp and npc edges (`cells/templat
 ugfab stick cells/tgmux2.stk          # GDS and .mag into build/tgmux2/, Magic DRC, KLayout DRC, netgen LVS
 ugfab char tgmux2 --corners ss_n40C_1v60,ss_125C_1v60,ff_n40C_1v95   # Liberty per corner
 ugfab chain tgmux2                    # STA against SPICE along chains of pass gates: the buffering rule
+ugfab probe --csv views/probe.csv     # the devices in the five model corners and at -40/27/125 C
+ugfab invert tgmux2 --vdd 1.40,1.60,1.80    # cold against hot per arc, edge and supply (--process, --temps, --slew, --load, --csv)
+ugfab invert sky130_fd_sc_hd__inv_1   # the same on a kit cell, by name
+ugfab kit-inv1                        # docs/kit-inv1.md: the kit's inv_1 beside the article's table
 ugfab views [CELL...]                 # regenerate the committed views under views/<cell>/
 ugfab all                             # what `make` runs
 make bench                            # speed of `ugfab char` against a per-point bench, as a ratio
@@ -43,7 +47,8 @@ malformed stick file, an unknown cell or corner) is one line on stderr: exit 2 f
 stick file (`file:line:col: cell: message`), 1 otherwise, 3 when the kit is missing.
 
 From Python: `ugfab.Stick` (with `ugfab.stick.parse` / `compile_stick`), `ugfab.tile`
-(abutment arrays, odd rows mirrored), `ugfab.characterise` (Liberty per corner), and
+(abutment arrays, odd rows mirrored), `ugfab.characterise` (Liberty per corner),
+`ugfab.probe` and `ugfab.invert` (the commands of the same names), and
 `ugfab.build.build` for the whole sign-off of one stick file.
 
 ## Liberty
@@ -82,6 +87,57 @@ files with this table.
 |---|---|---|---|---|---|---|---|
 | max_capacitance, tgmux2 Z (fF) | 66.1 | 73.7 | 42.9 | 26.6 | 45.6 | 83.6 | 89.8 |
 
+## Process corners, measured
+
+`ugfab probe [--csv FILE] [--pair PFET/NFET] [--from FILE]` simulates the devices our
+cells use (`nfet_01v8`, `pfet_01v8`, `pfet_01v8_hvt`, `nfet_01v8_lvt` at W/L 2/0.15 and
+5/1, `pfet_01v8_lvt` at 2/0.35 and 5/1) in tt, ff, ss, sf and fs at 27 C, |VDS| 1.8 V,
+|VGS| 0.9, 1.2 and 1.8 V, and at tt at -40 and 125 C. The record is `views/probe.csv`;
+`make test` checks it against a fresh run (0.1 %) and against an independent bench
+(0.5 %). The corner where a pfet is strongest against an nfet is chosen by code from
+the record (`probe.strongest_pfet_corner`: the largest Ip/In relative to tt's, W 2 um at
+the shortest L, |VGS| 0.9 V, |VDS| 1.8 V, 27 C):
+
+| pair | corner | Ip/In vs tt | pfet vs tt | nfet vs tt |
+|---|---|---|---|---|
+| `pfet_01v8_hvt/nfet_01v8` | fs | 3.64 x | +147.9 % | -31.9 % |
+| `pfet_01v8/nfet_01v8` | fs | 2.10 x | +42.8 % | -31.9 % |
+
+The corner names mislead. The header comment of the kit's
+`libs.tech/combined/sky130.lib.spice` says "sf --- Slow N/Fast P device" and "fs --- Fast
+N/Slow P device"; the models do the opposite. Our record, 2/0.15 at |VGS| 0.9 V against tt:
+
+| corner | nfet_01v8 | pfet_01v8 | pfet_01v8_hvt |
+|---|---|---|---|
+| sf | +36.1 % | -37.7 % | -63.9 % |
+| fs | -31.9 % | +42.8 % | +147.9 % |
+
+So sf is fast NMOS / slow PMOS and fs is slow NMOS / fast PMOS, at both sizes and every
+bias we ran: a check that needs the pfet strongest against the nfet (a latch written
+through an nfet against its pfet) runs at fs, whatever the comment says.
+
+The record is made with the kit's spinit (`ngbehavior=hsa`, `ng_nomodcheck`), as every
+bench of our cells runs. The lab ran ngspice as it comes, and `ugfab probe --ngspice lab`
+reproduces its table within 0.5 % (tests/test_probe.py). Against that, the kit's spinit
+moves 21 of the 210 rows by more than 0.1 % (at most 1.10 %, pfet_01v8 5/1 in ff): `ng_nomodcheck` skips the BSIM4 check that clamps the ff
+pfet_01v8's A2 of 1.1475 to 1, and `hsa` picks another model bin at an exact bin corner
+such as 5/1. No short nfet_01v8 or pfet_01v8_hvt, the devices of tgmux2 and the kit's
+inv_1, is among them.
+
+## Which temperature is slower
+
+Measured, never assumed. `ugfab invert CELL` simulates every arc of a cell (ours on its
+Magic extraction, a kit cell on the kit's netlist) at -40 and 125 C at each supply, on the
+characterisation bench at 0.1 ns and 5 fF, one ngspice session per corner, and says which
+is slower per arc and output edge; a difference under 1 % (the bench's agreement with our
+Liberty) is a tie. For tgmux2 at ss every rise is slower cold at every supply from 1.40 to
+1.80 V, and S -> Z fall turns from cold-slower at 1.40 V to hot-slower at 1.60 V:
+`views/tgmux2/tgmux2.invert.csv`, quoted in the datasheet. The
+datasheet also names each arc's slowest (setup) and fastest (hold) Liberty corner, from
+the tables (`views/<cell>/<cell>.corners.csv`). [docs/kit-inv1.md](docs/kit-inv1.md) puts
+the kit's inv_1, re-simulated, beside the published table of the reference article: hot
+speeds its rise and slows its fall at every pair, as the article says.
+
 ## Where things are
 
 | what | where |
@@ -90,7 +146,8 @@ files with this table.
 | the template (pitches, rows, rails, wells, implants) | `cells/template.toml` |
 | the design-rule table, with the kit's rule IDs | `cells/rules.toml` |
 | schematics (hdl21 + kit device names) | `src/ugfab/netlist.py` |
-| committed views: LEF, CDL, Verilog with specify, Liberty per corner, one-page datasheet, chain report | `views/<cell>/` (datasheet: `views/<cell>/<cell>.md`) |
+| committed views: LEF, CDL, Verilog with specify, Liberty per corner, one-page datasheet, chain report, slow/fast corners, cold against hot | `views/<cell>/` (datasheet: `views/<cell>/<cell>.md`) |
+| the device probe record | `views/probe.csv` |
 | what each Liberty entry means | [docs/liberty.md](docs/liberty.md) |
 | the independent Liberty bench | `tests/independent/` |
 | test inputs we write | `tests/cases/`; taken from elsewhere: `tests/fixtures/` |

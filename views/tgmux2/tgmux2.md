@@ -18,6 +18,8 @@ is contended or floats, and the Verilog model gives X.
 nfet W = 0.65 um, pfet W = 1.00 um, L = 0.15 um.
 ```
 
+Its pfet is strongest against its nfet in process corner fs: Ip/In 3.64 x tt's at W 2 um, |VGS| 0.9 V (`views/probe.csv`, `ugfab probe`). The kit's header comment names that corner the other way round (README, "Process corners, measured").
+
 ## Pins and limits
 
 Capacitance in fF; max_transition in ns, max_capacitance in fF.
@@ -120,13 +122,13 @@ tt at 1.80 V, 25 C against 100 C:
 - D1 -> Z rise: 25 C is slower (88.9 against 83.5 ps)
 - D1 -> Z fall: 25 C is slower (81.3 against 80.2 ps)
 - S -> Z when !D0&D1 rise: 25 C is slower (117.5 against 108.2 ps)
-- S -> Z when !D0&D1 fall: 100 C is slower (86.2 against 85.8 ps)
+- S -> Z when !D0&D1 fall: a tie (86.2 against 85.8 ps)
 - S -> Z when D0&!D1 rise: 25 C is slower (117.8 against 108.5 ps)
-- S -> Z when D0&!D1 fall: 100 C is slower (86.3 against 85.8 ps)
+- S -> Z when D0&!D1 fall: a tie (86.3 against 85.8 ps)
 - SB -> Z when D0&!D1 rise: 25 C is slower (117.8 against 108.5 ps)
-- SB -> Z when D0&!D1 fall: 100 C is slower (86.3 against 85.8 ps)
+- SB -> Z when D0&!D1 fall: a tie (86.3 against 85.8 ps)
 - SB -> Z when !D0&D1 rise: 25 C is slower (117.5 against 108.2 ps)
-- SB -> Z when !D0&D1 fall: 100 C is slower (86.2 against 85.8 ps)
+- SB -> Z when !D0&D1 fall: a tie (86.2 against 85.8 ps)
 
 ss at 1.60 V, -40 C against 125 C:
 
@@ -146,9 +148,9 @@ ss at 1.60 V, -40 C against 125 C:
 ff at 1.95 V, -40 C against 100 C:
 
 - D0 -> Z rise: -40 C is slower (66.5 against 65.3 ps)
-- D0 -> Z fall: -40 C is slower (65.8 against 65.8 ps)
+- D0 -> Z fall: a tie (65.8 against 65.8 ps)
 - D1 -> Z rise: -40 C is slower (66.3 against 65.2 ps)
-- D1 -> Z fall: -40 C is slower (65.7 against 65.7 ps)
+- D1 -> Z fall: a tie (65.7 against 65.7 ps)
 - S -> Z when !D0&D1 rise: -40 C is slower (94.8 against 88.7 ps)
 - S -> Z when !D0&D1 fall: 100 C is slower (67.7 against 65.4 ps)
 - S -> Z when D0&!D1 rise: -40 C is slower (95.1 against 89.0 ps)
@@ -157,6 +159,40 @@ ff at 1.95 V, -40 C against 100 C:
 - SB -> Z when D0&!D1 fall: 100 C is slower (67.8 against 65.5 ps)
 - SB -> Z when !D0&D1 rise: -40 C is slower (94.8 against 88.7 ps)
 - SB -> Z when !D0&D1 fall: 100 C is slower (67.7 against 65.4 ps)
+
+## Cold against hot across the supply (ss, `ugfab invert`)
+
+Delay at 0.1 ns and 5 fF, process ss, -40 C / 125 C, in ps, on the characterisation bench; a difference under 1 % of the slower is a tie. An arc's delay is the largest over its states. Machine-readable: `tgmux2.invert.csv`.
+
+| arc | edge | 1.40 V | 1.60 V | 1.80 V |
+|---|---|---|---|---|
+| D0 -> Z | rise | 439.7 / 191.2: cold | 191.8 / 129.2: cold | 120.1 / 99.8: cold |
+| D0 -> Z | fall | 155.8 / 141.2: cold | 113.7 / 109.7: cold | 93.0 / 92.4: tie |
+| D1 -> Z | rise | 438.8 / 190.9: cold | 191.4 / 129.0: cold | 120.0 / 99.6: cold |
+| D1 -> Z | fall | 155.5 / 141.0: cold | 113.5 / 109.5: cold | 92.9 / 92.3: tie |
+| S -> Z | rise | 477.3 / 226.7: cold | 233.3 / 159.5: cold | 156.2 / 125.6: cold |
+| S -> Z | fall | 153.7 / 151.6: cold | 116.2 / 118.6: hot | 96.0 / 99.7: hot |
+| SB -> Z | rise | 477.3 / 226.7: cold | 233.3 / 159.5: cold | 156.2 / 125.6: cold |
+| SB -> Z | fall | 153.7 / 151.6: cold | 116.2 / 118.6: hot | 96.0 / 99.7: hot |
+
+## Slow and fast corner per arc
+
+Setup is checked at an arc's slowest corner, hold at its fastest, both chosen by measurement: the largest and the smallest delay among the Liberty corners above at 0.1 ns and 5 fF (cell_rise for a rising output, cell_fall for a falling one), whatever a corner's name says. At every point: whether no other corner is slower (faster) at any point of the table grid, slews by loads up to the smallest max_capacitance among the corners; if one is, at how many points, which, and by how much at most. A tie goes to the corner listed first. The same rows, machine-readable: `tgmux2.corners.csv`.
+
+| arc | edge | slowest (setup) | ps | slowest at every point | fastest (hold) | ps | fastest at every point |
+|---|---|---|---|---|---|---|---|
+| D0 -> Z | rise | ss_n40C_1v60 | 191.8 | yes | ff_100C_1v95 | 65.3 | no: 9 of 135 points, ff_n40C_1v95 faster by up to 0.7 ps |
+| D0 -> Z | fall | ss_n40C_1v60 | 113.7 | no: 42 of 135 points, ss_100C_1v60 ss_125C_1v60 slower by up to 21.8 ps | ff_100C_1v95 | 65.8 | no: 51 of 135 points, ff_n40C_1v95 faster by up to 14.1 ps |
+| D1 -> Z | rise | ss_n40C_1v60 | 191.4 | yes | ff_100C_1v95 | 65.2 | no: 9 of 135 points, ff_n40C_1v95 faster by up to 0.8 ps |
+| D1 -> Z | fall | ss_n40C_1v60 | 113.5 | no: 42 of 135 points, ss_100C_1v60 ss_125C_1v60 slower by up to 21.8 ps | ff_100C_1v95 | 65.7 | no: 51 of 135 points, ff_n40C_1v95 faster by up to 14.1 ps |
+| S -> Z when !D0&D1 | rise | ss_n40C_1v60 | 233.0 | yes | ff_100C_1v95 | 88.7 | yes |
+| S -> Z when !D0&D1 | fall | ss_100C_1v60 | 118.8 | no: 102 of 135 points, ss_n40C_1v60 ss_125C_1v60 slower by up to 79.8 ps | ff_n40C_1v95 | 65.4 | yes |
+| S -> Z when D0&!D1 | rise | ss_n40C_1v60 | 233.3 | yes | ff_100C_1v95 | 89.0 | yes |
+| S -> Z when D0&!D1 | fall | ss_100C_1v60 | 118.9 | no: 102 of 135 points, ss_n40C_1v60 ss_125C_1v60 slower by up to 79.7 ps | ff_n40C_1v95 | 65.5 | yes |
+| SB -> Z when D0&!D1 | rise | ss_n40C_1v60 | 233.3 | yes | ff_100C_1v95 | 89.0 | yes |
+| SB -> Z when D0&!D1 | fall | ss_100C_1v60 | 118.9 | no: 102 of 135 points, ss_n40C_1v60 ss_125C_1v60 slower by up to 79.7 ps | ff_n40C_1v95 | 65.5 | yes |
+| SB -> Z when !D0&D1 | rise | ss_n40C_1v60 | 233.0 | yes | ff_100C_1v95 | 88.7 | yes |
+| SB -> Z when !D0&D1 | fall | ss_100C_1v60 | 118.8 | no: 102 of 135 points, ss_n40C_1v60 ss_125C_1v60 slower by up to 79.8 ps | ff_n40C_1v95 | 65.4 | yes |
 
 ## Leakage (pW)
 
