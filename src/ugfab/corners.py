@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 from .kit import UgfabError
 
-# process sections of libs.tech/combined/sky130.lib.spice
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+# process sections of libs.tech/combined/sky130.lib.spice: typical, the two even, the two skewed
+PROCESSES = ("tt", "ff", "ss", "sf", "fs")
 TEMP_RANGE = (-40.0, 125.0)
 # supplies a corner may name: the kit's Liberty runs from 1.28 V (ss_n40C_1v28) to 1.95 V,
 # `ugfab invert` sweeps 1.2-2.0 V (issue 6)
@@ -41,8 +41,7 @@ def parse(name: str) -> Corner:
 def _check(name: str, temp: float, vdd: float):
     if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
         raise UgfabError(f"corner '{name}': temperature {temp:g} C outside {TEMP_RANGE[0]:g}..{TEMP_RANGE[1]:g} C")
-    # to the 10 mV a corner name can hold, so 2.001 V is outside
-    if not VDD_RANGE[0] - 1e-9 <= vdd <= VDD_RANGE[1] + 1e-9:
+    if not VDD_RANGE[0] <= vdd <= VDD_RANGE[1]:
         raise UgfabError(f"corner '{name}': supply {vdd:g} V outside {VDD_RANGE[0]:.2f}..{VDD_RANGE[1]:.2f} V")
 
 
@@ -57,7 +56,7 @@ def make(process: str, temp: float, vdd: float) -> Corner:
         raise UgfabError(f"supply {vdd:g} V: corners are named to 10 mV")
     t = f"n{-int(temp)}" if temp < 0 else f"{int(temp):03d}"     # the kit's n40C, 025C
     name = f"{process}_{t}C_{mv // 100}v{mv % 100:02d}"
-    _check(name, float(temp), vdd)
+    _check(name, float(temp), mv / 100)
     return Corner(name, process, float(temp), mv / 100)
 
 

@@ -14,14 +14,11 @@ group, such as tgmux2's S->Z, takes the larger of the two).
 """
 from __future__ import annotations
 
-import shutil
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import build, char, corners, spicebench, tech
 from .kit import UgfabError
-from .tech import ROOT
 
 DEFAULT_VDDS = (1.40, 1.60, 1.80)
 DEFAULT_PROCESS = "ss"
@@ -44,7 +41,6 @@ HOLD_TRIES = 3
 EDGES = ("rise", "fall")           # of the output
 COLUMNS = ("cell", "arc", "edge", "process", "vdd", "temp_cold", "temp_hot",
            "delay_cold_ps", "delay_hot_ps", "slower")
-DEFAULT_WORK = ROOT / "build" / "invert"
 
 
 @dataclass(frozen=True)
@@ -98,8 +94,9 @@ def parse_temps(text: str) -> tuple[float, ...]:
 
 
 def corner_set(process: str, vdds, temps) -> list[corners.Corner]:
-    """Every (supply, temperature) corner, named as the kit would; a supply or temperature
-    outside the ranges of corners.py is a one-line error."""
+    """Every (supply, temperature) corner, named as the kit would, per supply the cold
+    then the hot; a supply or temperature outside the ranges of corners.py is a one-line
+    error."""
     if len(temps) != 2 or temps[0] == temps[1]:
         raise UgfabError(f"--temps: two different temperatures, cold and hot, not {','.join(f'{t:g}' for t in temps)}")
     if len(set(vdds)) != len(vdds):
@@ -109,7 +106,6 @@ def corner_set(process: str, vdds, temps) -> list[corners.Corner]:
 
 def device(cell: str, workdir: Path) -> spicebench.Dut:
     """Ours from its stick, laid out and extracted; else a kit cell by name."""
-    known(cell)
     if cell in build.all_cells():
         return spicebench.dut(cell, workdir)
     return spicebench.kit_dut(cell, workdir)
@@ -160,27 +156,13 @@ def invert(cell: str, vdds=DEFAULT_VDDS, process: str = DEFAULT_PROCESS, temps=D
     if not slew_ns > 0 or not load_ff > 0:
         raise UgfabError(f"--slew {slew_ns:g} ns, --load {load_ff:g} fF: both must be positive")
     known(cell)
-    if workdir is None:
-        # a folder of its own per run, so two runs never share one; kept if the run fails
-        DEFAULT_WORK.mkdir(parents=True, exist_ok=True)
-        work = Path(tempfile.mkdtemp(prefix=f"{cell}-", dir=DEFAULT_WORK))
-        rows = invert(cell, vdds, process, temps, slew_ns, load_ff, jobs, work)
-        shutil.rmtree(work)
-        return rows
-    work = Path(workdir)
-    d = device(cell, work)
-    res = dict(zip((c.name for c in cs),
-                   spicebench.parallel(lambda c: delays(d, c, work / c.name, slew_ns, load_ff), cs, jobs)))
-    cold_t, hot_t = sorted(temps)
-    rows = []
-    arcs = list(dict.fromkeys(a for a, _ in res[cs[0].name]))
-    for arc in arcs:
-        for edge in EDGES:
-            for v in vdds:
-                cold, hot = (res[corners.make(process, t, v).name][(arc, edge)] for t in (cold_t, hot_t))
-                rows.append(Row(cell, arc, edge, process, corners.make(process, cold_t, v).vdd,
-                                float(cold_t), float(hot_t), cold, hot))
-    return rows
+    with spicebench.run_folder(workdir, "invert") as work:
+        d = device(cell, work)
+        res = spicebench.parallel(lambda c: delays(d, c, work / c.name, slew_ns, load_ff), cs, jobs)
+    pairs = list(zip(res[0::2], res[1::2], cs[0::2], cs[1::2]))     # per supply: cold, hot
+    return [Row(cell, arc, edge, process, c.vdd, c.temp, h.temp, rc[(arc, edge)], rh[(arc, edge)])
+            for arc in dict.fromkeys(a for a, _ in res[0]) for edge in EDGES
+            for rc, rh, c, h in pairs]
 
 
 # the committed record (file_name) against a fresh run: every delay within this fraction

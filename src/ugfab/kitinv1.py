@@ -19,8 +19,6 @@ supply.
 from __future__ import annotations
 
 import re
-import shutil
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -35,7 +33,6 @@ REPORT = ROOT / "docs" / "kit-inv1.md"
 SLEW_NS, LOAD_FF = 0.1, 5.0              # the article's point
 INV_DIGITS = (2, 3)                      # digits of an inverter delay in ps
 CLKQ_DIGITS = (3, 4)                     # of a flip-flop's clk-to-Q in ps
-DEFAULT_WORK = ROOT / "build" / "kit-inv1"
 # A regenerated report equals the committed one when every number is within this
 # fraction of it or one unit of its last printed digit (text otherwise identical): the
 # bench reproduces to far better.
@@ -144,10 +141,10 @@ def corner_names(pub: Published) -> list[str]:
 
 def measure(names: list[str], jobs: int = 2, workdir: Path | None = None) -> dict[str, tuple[float, float]]:
     """Corner -> (rise, fall) ps of the kit's inv_1 on our bench, one session per corner."""
-    work = Path(workdir) if workdir else DEFAULT_WORK
-    d = spicebench.kit_dut(CELL, work)
     cs = [corners.parse(n) for n in names]
-    res = spicebench.parallel(lambda c: inversion.delays(d, c, work / c.name, SLEW_NS, LOAD_FF), cs, jobs)
+    with spicebench.run_folder(workdir, "kit-inv1") as work:
+        d = spicebench.kit_dut(CELL, work)
+        res = spicebench.parallel(lambda c: inversion.delays(d, c, work / c.name, SLEW_NS, LOAD_FF), cs, jobs)
     arc = f"{PIN}->{OUT}"
     return {c.name: (r[(arc, "rise")], r[(arc, "fall")]) for c, r in zip(cs, res)}
 
@@ -216,17 +213,10 @@ def generate(jobs: int = 2, workdir: Path | None = None) -> tuple[Published, dic
 
 
 def write(path: Path = REPORT, jobs: int = 2, workdir: Path | None = None) -> Path:
-    """The report; simulations in workdir, or in a folder of this run's own that goes
-    once the report is written."""
-    work = workdir
-    if work is None:
-        DEFAULT_WORK.mkdir(parents=True, exist_ok=True)
-        work = Path(tempfile.mkdtemp(dir=DEFAULT_WORK))
-    body = text(*generate(jobs, work))
+    """The report; simulations in workdir, or in a folder of this run's own (measure)."""
+    body = text(*generate(jobs, workdir))
     path = Path(path)
     path.write_text(body)
-    if workdir is None:
-        shutil.rmtree(work)
     return path
 
 

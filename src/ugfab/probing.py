@@ -19,12 +19,10 @@ wrong way round (README, "Process corners, measured").
 """
 from __future__ import annotations
 
-import shutil
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit, spicebench, tech
+from . import corners, kit, spicebench, tech
 from .kit import UgfabError
 from .tech import VIEWS
 
@@ -41,7 +39,7 @@ SHORT_W = 2.0                      # um, at the device's shortest L
 LONG_WL = (5.0, 1.0)               # um
 VDS = 1.8                          # |VDS|, V
 VGS = (0.9, 1.2, 1.8)              # |VGS|, V
-CORNERS = ("tt", "ff", "ss", "sf", "fs")
+CORNERS = corners.PROCESSES
 SKEWED = ("sf", "fs")              # one kind fast, the other slow, whichever way round
 TT = "tt"                          # the corner every shift is taken against
 NOMINAL_TEMP = 27.0                # C: every corner
@@ -180,17 +178,13 @@ def _order(rows: list[Row]) -> list[Row]:
 
 def probe(jobs: int = 2, workdir: Path | None = None, settings: str = "kit") -> list[Row]:
     """Every device, size, corner, |VGS| and temperature of the tables above; at most
-    `jobs` ngspice sessions at once, with ngspice's SETTINGS[settings]. With no workdir
-    the runs go to a temporary folder, removed on success and kept (its logs named in the
-    error) on failure."""
+    `jobs` ngspice sessions at once, with ngspice's SETTINGS[settings], in workdir or a
+    folder of the run's own (spicebench.run_folder)."""
     kit.pdk_root()
     if settings not in SETTINGS:
         raise UgfabError(f"ngspice settings {settings!r}: unknown, known: {', '.join(SETTINGS)}")
-    own = workdir is None
-    root = Path(tempfile.mkdtemp(prefix="ugfab-probe-")) if own else Path(workdir)
-    rows = spicebench.parallel(lambda c: _session(c, root, settings), list(CORNERS), jobs)
-    if own:
-        shutil.rmtree(root, ignore_errors=True)
+    with spicebench.run_folder(workdir, "probe") as root:
+        rows = spicebench.parallel(lambda c: _session(c, root, settings), list(CORNERS), jobs)
     return _order(with_shifts([r for rs in rows for r in rs]))
 
 

@@ -18,13 +18,17 @@ from __future__ import annotations
 
 import os
 import re
+import shutil
 import subprocess
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import build, corners, kit, magic, stick
 from .kit import UgfabError
+from .tech import ROOT
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 # gear is stable on the stiff pass-gate nodes; reltol tighter than the default so that
@@ -180,6 +184,20 @@ def header(d: Dut, c: corners.Corner, title: str) -> list[str]:
 
 def instance(d: Dut, name: str = "Xdut") -> str:
     return f"{name} " + " ".join(node(p) for p in d.ports) + f" {d.cell}"
+
+
+@contextmanager
+def run_folder(workdir: Path | None, kind: str):
+    """workdir, or a folder of this run's own under build/<kind> (two runs never share
+    one), removed once the run succeeds and kept, for its logs, when it fails."""
+    if workdir is not None:
+        yield Path(workdir)
+        return
+    base = ROOT / "build" / kind
+    base.mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(dir=base))
+    yield work
+    shutil.rmtree(work)
 
 
 def run(deck: str, rundir: Path, name: str, spiceinit: str = SPICEINIT) -> str:
