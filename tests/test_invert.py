@@ -200,3 +200,30 @@ def test_python_twins_are_the_commands_functions():
     import ugfab
     from ugfab import probing
     assert ugfab.invert is inversion.invert and ugfab.probe is probing.probe
+
+
+@pytest.mark.parametrize("tol", [char.SETTLE_TOL, inversion.SETTLE_TOL])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_gate(tol, sign):
+    """An output within tol x VDD of its rail passes, just past it fails, on either side."""
+    vdd = 1.6
+    for rail in (0.0, vdd):
+        char._settled("w", "x", vdd, (rail + sign * 0.99 * tol * vdd,), (rail,), tol)
+        with pytest.raises(char.NotSettled):
+            char._settled("w", "x", vdd, (rail + sign * 1.01 * tol * vdd,), (rail,), tol)
+
+
+def test_unsettled_corner_is_retried_with_longer_holds_then_refused(monkeypatch, tmp_path):
+    plans = []
+
+    def never(d, c, rundir, slews, loads, **kw):
+        plans.append(kw["plan"])
+        raise char.NotSettled("does not settle")
+    monkeypatch.setattr(char, "simulate", never)
+    with pytest.raises(char.NotSettled):
+        inversion.delays(None, corners.make("ss", -40, 1.4), tmp_path, 0.1, 5.0)
+    assert len(plans) == inversion.HOLD_TRIES + 1
+    for k, p in enumerate(plans):
+        assert p.hold == pytest.approx(char.T_HOLD * inversion.HOLD_GROWTH ** k)
+        assert p.steps == char.STEPS * inversion.HOLD_GROWTH ** k          # the same time step per hold
+        assert p.settle_tol == inversion.SETTLE_TOL
