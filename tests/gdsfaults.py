@@ -137,3 +137,11 @@ def nfet(g) -> list:
         edits += [add(L.LICON1, (cx, cy - con // 2, cx + con, cy + con // 2)),
                   add(L.LI1, (cx, cy - con // 2 - li5, cx + con, cy + con // 2 + li5))]
     return edits
+
+
+
+def widened_pfet(g, pin: str, dw: int) -> tuple[tuple, list]:
+    """ugfab.writemargin.widened_pfet's rectangles as edits of a GDS copy."""
+    from ugfab import writemargin
+    gate, rects = writemargin.widened_pfet(g, pin, dw)
+    return gate, [add(layer, rect) for layer, rect in rects]

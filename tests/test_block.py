@@ -18,14 +18,16 @@ from ugfab.stick import nm
 
 CASES = Path(__file__).parent / "cases" / "block"
 TOP = "mux8"
+CELLS = ("tgmux2", "cfg_latch", "tap")   # the selects are cfg_latches
 
 
 @pytest.fixture(scope="module")
 def block(kit, tmp_path_factory):
     work = tmp_path_factory.mktemp("block")
-    lib = tech.liberty_path("tgmux2", corners.LIBERTY_CORNERS[0])
-    assert lib.exists(), f"{lib} missing: the Liberty views of check 4 come first"
-    return flow.run_block(CASES / f"{TOP}.v", TOP, work, [lib])
+    libs = [tech.liberty_path(c, corners.LIBERTY_CORNERS[0]) for c in CELLS if c != "tap"]
+    for lib in libs:
+        assert lib.exists(), f"{lib} missing: the Liberty views come first"
+    return flow.run_block(CASES / f"{TOP}.v", TOP, work, libs, cells=CELLS)
 
 
 @pytest.fixture(scope="module")
@@ -44,6 +46,12 @@ def test_tree_is_placed_whole(block):
     # a binary tree over the data bits has one mux fewer than it has leaves
     assert counts.get("tgmux2", 0) == len(data_bits) - 1, counts
     assert sum(m == "tgmux2" for m, _, _ in mod.instances) == counts["tgmux2"]
+    # one cfg_latch per select bit, its Q and QB on a level's S and SB
+    sel_bits = [p for p in mod.ports if p.startswith("sel_d[")]
+    latches = [(n, pins) for m, n, pins in mod.instances if m == "cfg_latch"]
+    assert counts.get("cfg_latch", 0) == len(sel_bits) == len(latches) == 3, counts
+    selects = {(pins["S"], pins["SB"]) for m, _, pins in mod.instances if m == "tgmux2"}
+    assert {(pins["Q"], pins["QB"]) for _, pins in latches} == selects
 
 
 def test_every_row_has_our_tap_and_no_kit_tap(block):

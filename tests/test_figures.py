@@ -11,7 +11,9 @@ import pytest
 from ugfab import build, datasheet, tech
 
 ROOT = Path(__file__).resolve().parents[1]
-TGMUX2_AREA_UM2 = 5.6  # half of the kit's mux2_1 (11.26 um2), issue 2
+# area targets, um2: tgmux2 half of the kit's mux2_1 (11.26 um2); cfg_latch 0.45 x the
+# kit's dlxtp_1 (15.01 um2)
+AREA_TARGETS = {"tgmux2": 5.6, "cfg_latch": 6.8}
 
 
 def _unmet_rows():
@@ -19,14 +21,32 @@ def _unmet_rows():
             if ln.startswith("|") and not ln.startswith("|---") and not ln.startswith("| figure")]
 
 
-def test_tgmux2_area():
-    st = build.geometry("tgmux2").stick
-    area = st.width * st.height / 1e6
-    listed = any("tgmux2 area" in r for r in _unmet_rows())
-    if area <= TGMUX2_AREA_UM2:
-        assert not listed, "tgmux2 area is met: remove its UNMET.md row"
-    else:
-        assert listed, f"tgmux2 area {area:.3f} um2 > {TGMUX2_AREA_UM2}: add it to UNMET.md"
+def area_verdict(cell: str, area: float, rows: list[str]) -> str | None:
+    """What is wrong between a cell's area, its target and UNMET.md's rows; None if they agree."""
+    target = AREA_TARGETS[cell]
+    listed = [r for r in rows if f"{cell} area" in r]
+    if area <= target:
+        return f"{cell} area is met: remove its UNMET.md row" if listed else None
+    if not listed:
+        return f"{cell} area {area:.3f} um2 > {target}: add it to UNMET.md"
+    if f"{area:.3f}" not in listed[0]:
+        return f"{cell} area: UNMET.md row does not give the measured {area:.3f} um2"
+    return None
+
+
+@pytest.mark.parametrize("cell", sorted(AREA_TARGETS))
+def test_area_against_its_target(cell):
+    st = build.geometry(cell).stick
+    assert area_verdict(cell, st.width * st.height / 1e6, _unmet_rows()) is None
+
+
+def test_area_verdict_just_either_side_of_the_target():
+    row = "| cfg_latch area | <= 6.8 um2 | 6.801 um2 | x |"
+    assert area_verdict("cfg_latch", 6.8, []) is None
+    assert area_verdict("cfg_latch", 6.8, [row]) is not None       # met but still listed
+    assert area_verdict("cfg_latch", 6.801, []) is not None         # unmet and not listed
+    assert area_verdict("cfg_latch", 6.801, [row]) is None
+    assert area_verdict("cfg_latch", 6.802, [row]) is not None      # listed with another figure
 
 
 def readme_cells(text: str) -> dict[str, tuple[int, float]]:

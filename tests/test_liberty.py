@@ -44,7 +44,7 @@ def test_committed_liberty_is_complete(corner):
     lib = liberty.read(LIBS[corner])
     st = stick.parse(stick_path(CELL))
     d = spicebench.logical(CELL)
-    assert lib.args == [char.library_name(corner)]
+    assert lib.args == [char.library_name(corner, CELL)]
     for k, v in liberty.THRESHOLDS.items():
         assert float(lib.get(k)) == v, k
     assert lib.get("time_unit") == "1ns" and lib.get("capacitive_load_unit") == ["1", "pf"]

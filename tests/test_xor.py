@@ -16,11 +16,11 @@ INV1, INV2 = "sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"
 @pytest.fixture(scope="module")
 def ours(kit, tmp_path_factory) -> Path:
     p = tmp_path_factory.mktemp("xor") / "ours.gds"
-    layout.write_gds(list(build.gds_cells(["tgmux2", "tap"]).values()), p)
+    layout.write_gds(list(build.gds_cells(build.all_cells()).values()), p)
     return p
 
 
-@pytest.mark.parametrize("cell", ["tgmux2", "tap"])
+@pytest.mark.parametrize("cell", build.all_cells())
 def test_no_kit_cell_equals_ours(ours, cell):
     matches = xor.scan(ours, cell)
     print(f"best: {matches[0]}")

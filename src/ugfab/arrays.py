@@ -8,8 +8,9 @@ from .kit import UgfabError
 
 
 def boundary_width(cell: gdstk.Cell) -> float:
+    # the kit's fill and tap cells carry no prBoundary, only their standard-cell area
     for p in cell.polygons:
-        if (p.layer, p.datatype) in (L.PR_BOUNDARY, L.KIT_BOUNDARY):
+        if (p.layer, p.datatype) in (L.PR_BOUNDARY, L.KIT_BOUNDARY, L.AREAID_SC):
             (x0, _), (x1, _) = p.bounding_box()
             return x1 - x0
     raise UgfabError(f"cell {cell.name}: no prBoundary ({L.PR_BOUNDARY[0]}/{L.PR_BOUNDARY[1]})")

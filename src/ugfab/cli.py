@@ -51,12 +51,13 @@ def _stick(args) -> int:
 
 
 def _char(args) -> int:
-    from . import build, char, corners
+    from . import build, char, corners, latchchar, stick
     corner_list = [c.name for c in corners.parse_list(args.corners)]
-    build.stick_path(args.cell)
+    st = stick.parse(build.stick_path(args.cell))
     out = Path(args.out) if args.out else build.BUILD / args.cell / "liberty"
+    characterise = latchchar.characterise if st.latch else char.characterise
     # the simulation folder goes with the output, so two runs never share one
-    for p in char.characterise(args.cell, corner_list, out, jobs=args.jobs, workdir=out / "sim"):
+    for p in characterise(args.cell, corner_list, out, jobs=args.jobs, workdir=out / "sim"):
         print(p)
     return 0
 
@@ -85,6 +86,21 @@ def _invert(args) -> int:
     print(inversion.table(rows, args.slew, args.load))
     if args.csv:
         print(inversion.write_csv(rows, Path(args.csv)))
+    return 0
+
+
+def _write_margin(args) -> int:
+    from . import build, stick, tech, writemargin
+    st = stick.parse(build.stick_path(args.cell))
+    if st.latch is None or args.cell != writemargin.CELL:
+        raise UgfabError(f"cell '{args.cell}': the write study is {writemargin.CELL}'s (a latch written "
+                         "through nfets against its pfets)")
+    text = writemargin.record(args.jobs, libdir=tech.view_dir(args.cell))
+    if args.out:
+        Path(args.out).write_text(text)
+        print(args.out)
+    else:
+        print(text, end="")
     return 0
 
 
@@ -170,6 +186,11 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("--csv", help="write the table as CSV")
     p.add_argument("-j", "--jobs", type=int, default=2)
     p.set_defaults(func=_invert)
+    p = sub.add_parser("write-margin", help="a latch's write at its hardest corner, the feedback-pfet fault, hold and disturb")
+    p.add_argument("cell")
+    p.add_argument("-o", "--out", help="write the record here (views/<cell>/<cell>.write.md is `ugfab views`')")
+    p.add_argument("-j", "--jobs", type=int, default=2)
+    p.set_defaults(func=_write_margin)
     p = sub.add_parser("kit-inv1", help="docs/kit-inv1.md: the kit's inv_1 re-simulated beside the published table")
     p.add_argument("-o", "--out", help="report path (default docs/kit-inv1.md)")
     p.add_argument("-j", "--jobs", type=int, default=2)

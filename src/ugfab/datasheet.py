@@ -37,6 +37,8 @@ def _row(label: str, vals) -> str:
 
 def text(cell: str, libdir: Path) -> str:
     st = stick.parse(stick_path(cell))
+    if st.latch is not None:
+        return latch_text(cell, st, libdir)
     area = st.width * st.height / 1e6
     libs = {c: liberty.read(libdir / f"{cell}__{c}.lib") for c in corners.LIBERTY_CORNERS}
     cells = {c: liberty.cell(lib, cell) for c, lib in libs.items()}
@@ -212,6 +214,119 @@ def slow_fast_section(cell: str, libdir: Path) -> list[str]:
                         [r.edge, r.slowest.corner, _ps(r.slowest.delay), _grid_note(r.slowest, r.points, "slower"),
                          r.fastest.corner, _ps(r.fastest.delay), _grid_note(r.fastest, r.points, "faster")]))
     return out + [""]
+
+
+# a latch's constraint groups, in the order the page lists them
+CONSTRAINTS = ("setup_falling", "hold_falling")
+
+
+def _constraint(g: liberty.Group, kind: str) -> float:
+    """A constraint table at the point nearest char.REF_SLEW on each of its axes."""
+    t = liberty.table(next(x for x in g.groups if x.kind == kind))
+    i = min(range(len(t.index_1)), key=lambda k: abs(t.index_1[k] - char.REF_SLEW))
+    j = min(range(len(t.index_2)), key=lambda k: abs(t.index_2[k] - char.REF_SLEW)) if t.index_2 else 0
+    return t.values[i][j]
+
+
+def latch_text(cell: str, st: stick.Stick, libdir: Path) -> str:
+    """The datasheet of a latch: what text() gives a combinational cell, with the latch's
+    function, its setup, hold and pulse width, and where it was written hardest."""
+    lt = st.latch
+    area = st.width * st.height / 1e6
+    libs = {c: liberty.read(Path(libdir) / f"{cell}__{c}.lib") for c in corners.LIBERTY_CORNERS}
+    cells = {c: liberty.cell(lib, cell) for c, lib in libs.items()}
+    head = "| | " + " | ".join(libs) + " |"
+    rule_line = "|---|" + "---|" * len(libs)
+    slew, load = char.REF_SLEW, char.REF_LOAD
+    netlist.module(cell)
+    doc = netlist.DOCS[cell]
+    out = [f"# {cell}", "", doc.split("\n\n")[0], ""]
+    out.append(f"Function: a latch. `{lt.q}` takes `{lt.data}` while `{lt.enable}` is 1 and holds while it is 0; "
+               f"`{lt.qn}` = !`{lt.q}`" + "".join(f"; `{a}` = !`{b}`" for a, b in st.complements.items()) + ".")
+    out += ["", f"Size: {st.sites} sites of {st.width / st.sites / 1000:g} x {st.height / 1000:g} um, "
+            f"{st.width / 1000:g} x {st.height / 1000:g} um = {area:.3f} um2.", ""]
+    out += ["## Devices", "", "```", "\n\n".join(doc.split("\n\n")[1:]), "```", ""]
+    out += skew_corner(cell)
+    out += ["## Pins and limits", "", "Capacitance in fF; max_capacitance in fF.", "",
+            head.replace("| |", "| pin |", 1), rule_line]
+    for p in st.pins:
+        pins = {c: cl.one("pin", p.name) for c, cl in cells.items()}
+        if p.direction == "input":
+            out.append(_row(f"{p.name} capacitance", [f"{float(g.get('capacitance')) * 1000:.2f}" for g in pins.values()]))
+        else:
+            out.append(_row(f"{p.name} max_capacitance", [f"{float(g.get('max_capacitance')) * 1000:.1f}" for g in pins.values()]))
+    out.append(f"\nEvery input's max_transition is {char.MAX_TRANSITION:g} ns. Supplies: {', '.join(st.supply_pins)}.")
+    drivers = {c: _DRIVER.search(" ".join(lib.comments)) for c, lib in libs.items()}
+    if any(drivers.values()):
+        out += ["", f"Data inputs are characterised behind the kit's `{char.DRIVER}`, pull-up / "
+                "pull-down in kOhm: " + ", ".join(f"{c} {m[1]} / {m[2]}" for c, m in drivers.items() if m) + "."]
+    ref = next(iter(libs.values()))
+    outs = st.pin_names("output")
+    gs = groups(ref, cell, outs)
+    out += ["", f"## Timing at {slew:g} ns input slew (20-80 %) and {load * 1000:g} fF load (ps)", "",
+            f"`{lt.data} -> {lt.q}` while `{lt.enable}` is 1 (transparent); `{lt.enable} -> {lt.q}` is the "
+            f"write as `{lt.enable}` rises.", "", head.replace("| |", "| arc, table |", 1), rule_line]
+    for o, t in gs:
+        for kind in ("cell_rise", "cell_fall"):
+            vals = [_ps(liberty.arc_tables(lib, cell, o, t.get("related_pin"), t.get("when"))[kind].at(slew, load))
+                    for lib in libs.values()]
+            out.append(_row(f"{group_label(t, o)} {kind}", vals))
+    out += ["", f"## Setup, hold and pulse width at {slew:g} ns slews (ps)", "",
+            f"Against `{lt.enable}` falling: a `{lt.data}` edge must come `setup` before it and may come "
+            f"`hold` after it (negative: before). Criteria in docs/liberty.md.", "",
+            head.replace("| |", "| check |", 1), rule_line]
+    for kind in CONSTRAINTS:
+        for edge in ("rise_constraint", "fall_constraint"):
+            gsel = {c: next(x for x in cl.one("pin", lt.data).all("timing") if x.get("timing_type") == kind)
+                    for c, cl in cells.items()}
+            out.append(_row(f"{lt.data} {edge.split('_')[0]} {kind.split('_')[0]}",
+                            [_ps(_constraint(g, edge)) for g in gsel.values()]))
+    mpw = {c: next(x for x in cl.one("pin", lt.enable).all("timing") if x.get("timing_type") == "min_pulse_width")
+           for c, cl in cells.items()}
+    out.append(_row(f"{lt.enable} min_pulse_width (high)", [_ps(_constraint(g, "rise_constraint")) for g in mpw.values()]))
+    out += ["", f"## Energy per transition at {slew:g} ns and {load * 1000:g} fF (fJ, internal power)", "",
+            head.replace("| |", "| arc, edge |", 1), rule_line]
+    for o, t in gs:
+        for kind in liberty.POWER_TABLES:
+            vals = [f"{liberty.power_tables(lib, cell, o, t.get('related_pin'), t.get('when'))[kind].at(slew, load) * 1000:.2f}"
+                    for lib in libs.values()]
+            out.append(_row(f"{group_label(t, o)} {kind.split('_')[0]}", vals))
+    out += [""] + slow_fast_section(cell, libdir)
+    out += write_section(cell, libdir)
+    out += ["## Leakage (pW)", "", "Per stored state, at gmin low enough not to matter (docs/liberty.md).", "",
+            head, rule_line]
+    out.append(_row("cell_leakage_power", [f"{float(cl.get('cell_leakage_power')) * 1000:.4g}" for cl in cells.values()]))
+    for lp in cells[next(iter(cells))].all("leakage_power"):
+        when = lp.get("when")
+        vals = [f"{float(next(x for x in cl.all('leakage_power') if x.get('when') == when).get('value')) * 1000:.4g}"
+                for cl in cells.values()]
+        out.append(_row(f"when {when}", vals))
+    out += ["", "Views: LEF, CDL, Verilog (with specify), Liberty per corner, under `views/"
+            f"{cell}/`; stick source `cells/{cell}.stk`. Generated by `ugfab views`; do not edit.", ""]
+    return "\n".join(out)
+
+
+def write_section(cell: str, libdir: Path) -> list[str]:
+    """Where the write is hardest, quoted from the cell's write record (<cell>.write.md
+    beside the views, `ugfab.writemargin`): the margin rows of the process the probe
+    picks and the narrowest feedback pfet that breaks the write."""
+    from . import writemargin
+    path = Path(libdir) / writemargin.file_name(cell)
+    text = path.read_text()
+    m = re.search(r"strongest against the nfet \(probe record\): (\w+)\.", text)
+    if not m:
+        raise UgfabError(f"{path}: names no process where the pfet is strongest")
+    proc = m[1]
+    sec1 = text[text.index("## 1."):text.index("## 2.")]
+    head = [ln for ln in sec1.splitlines() if ln.startswith("| corner")]
+    rows = [ln for ln in sec1.splitlines() if ln.startswith(f"| {proc}_")]
+    firsts = [ln for ln in text.splitlines() if ln.startswith("- ") and "smallest" in ln]
+    out = [f"## Written where it is hardest ({proc}, `{writemargin.file_name(cell)}`)", "",
+           f"A 0 written over a 1 and a 1 over a 0 with the Liberty's min_pulse_width, at process {proc} "
+           "(where the pfet is strongest against the nfet) at both temperature extremes; the pulse "
+           "against the narrowest that writes:", "", *head, "|---|---|---|---|---|", *rows, "",
+           "The feedback pfet widened until a 0 no longer writes (first failing W, um):", "", *firsts, ""]
+    return out
 
 
 def write(cell: str, libdir: Path, out: Path) -> Path:

@@ -9,6 +9,11 @@ The expected value of every vector comes from the Verilog model itself, run in
 iverilog over the same vectors, and is cross-checked against the stick's Liberty
 function; no truth table is typed anywhere.
 
+A latch (a stick's `latch Q QB enable EN data D`) is walked by LATCH_WALK instead: a
+write of each value, the data input toggled both ways while each value is held, and the
+output following the data while the enable is high; the reference is the latch itself
+(Q takes D while EN is high, holds while it is low), stepped over the same vectors.
+
 The analogue side is ngspice on the Magic extraction with parasitic C, one session per
 corner: inputs are ideal sources with RAMP edges (a pass-gate cell has no drive of its
 own, so an ideal source stands for the driver of its data and select nets), the output
@@ -79,6 +84,45 @@ def euler_vectors(free: list[str]) -> list[dict[str, bool]]:
             walk.append(stack.pop())
     walk.reverse()
     return [{p: bool(v >> (n - 1 - k) & 1) for k, p in enumerate(free)} for v in walk]
+
+
+# (enable, data) per vector of a latch: write 0, hold 0 while D toggles both ways, write 1
+# (D set up before the enable rises), hold 1 while D toggles both ways, write 0, then
+# transparent: Q follows D up and down, and closes on a 1.
+LATCH_WALK = ((1, 0), (0, 0), (0, 1), (0, 0), (0, 1), (1, 1), (0, 1), (0, 0), (0, 1), (0, 0),
+              (1, 0), (1, 1), (1, 0), (1, 1), (0, 1))
+
+
+def vectors(d: Dut) -> list[dict[str, bool]]:
+    """The free inputs' levels per vector: LATCH_WALK for a latch, else the Euler walk."""
+    lt = d.stick.latch
+    if lt is None:
+        return euler_vectors(d.independent_inputs())
+    free = d.independent_inputs()
+    if sorted(free) != sorted([lt.enable, lt.data]):
+        raise UgfabError(f"cell {d.cell}: a latch's free inputs must be its enable and data pin, "
+                         f"not {', '.join(free)}")
+    return [{lt.enable: bool(e), lt.data: bool(v)} for e, v in LATCH_WALK]
+
+
+def reference(d: Dut, vecs: list[dict[str, bool]]) -> list[dict[str, bool | None]]:
+    """What each output must be after each vector, from the stick alone: the function of
+    a combinational output, the stored bit (None before the first write) of a latch's."""
+    lt = d.stick.latch
+    bit = None
+    out = []
+    for v in vecs:
+        lv = levels(d, v)
+        if lt is not None and lv[lt.enable]:
+            bit = lv[lt.data]
+        row = {}
+        for o in d.outputs:
+            if lt is not None and o in (lt.q, lt.qn):
+                row[o] = None if bit is None else (bit if o == lt.q else not bit)
+            else:
+                row[o] = boolexpr.evaluate(function_of(d, o), lv)
+        out.append(row)
+    return out
 
 
 def model_values(d: Dut, model: Path, vectors: list[dict[str, bool]], workdir: Path) -> list[dict]:
@@ -193,18 +237,18 @@ def functional(cell: str, corners: list[str] | None = None, outdir: Path | None 
 def check_model(d: Dut, model: Path, workdir: Path) -> Report:
     """The Verilog model over the Euler vectors, cross-checked against the Liberty
     function; model-level failures go to Report.failures (no simulation yet)."""
-    vectors = euler_vectors(d.independent_inputs())
-    expected = model_values(d, model, vectors, workdir)
-    rep = Report(d.cell, vectors, expected)
-    for k, (v, e) in enumerate(zip(vectors, expected)):
+    vecs = vectors(d)
+    expected = model_values(d, model, vecs, workdir)
+    rep = Report(d.cell, vecs, expected)
+    what = "the latch" if d.stick.latch else "Liberty function"
+    for k, (v, e, want) in enumerate(zip(vecs, expected, reference(d, vecs))):
         for o in d.outputs:
-            want = boolexpr.evaluate(function_of(d, o), levels(d, v))
             if e[o] is None:
                 rep.failures.append(f"vector {k} {_show(d, v)}: model gives x for {o}")
-            elif e[o] != want:
+            elif e[o] != want[o]:
                 rep.failures.append(f"vector {k} {_show(d, v)}: model {o}={int(e[o])}, "
-                                    f"Liberty function {int(want)}")
-    seen = {tuple(v.values()) for v in vectors}
+                                    f"{what} {int(want[o])}")
+    seen = {tuple(v.values()) for v in vecs}
     if len(seen) != len(free_states(d)):
         rep.failures.append(f"vectors visit {len(seen)} of {len(free_states(d))} states")
     return rep

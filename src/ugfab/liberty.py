@@ -71,7 +71,11 @@ class Group:
         """Identity of a group among its siblings: timing and internal_power groups by
         related pin and condition, leakage_power and pin-level internal_power by
         condition, others by their arguments."""
-        if self.kind in ("timing", "internal_power"):
+        if self.kind == "timing":
+            # a latch's data pin has a setup and a hold group against the same enable
+            return (f"timing(related_pin={self.get('related_pin')}, when={self.get('when')}, "
+                    f"timing_type={self.get('timing_type')})")
+        if self.kind == "internal_power":
             return f"{self.kind}(related_pin={self.get('related_pin')}, when={self.get('when')})"
         if self.kind == "leakage_power":
             return f"leakage_power(when={self.get('when')})"

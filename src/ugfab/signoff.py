@@ -21,6 +21,22 @@ def array_rows(cell: str, per_row: int = 3, rows: int = 2) -> list[list[str]]:
     return [[TAP] + [cell] * per_row + [TAP] for _ in range(rows)]
 
 
+# one site of nothing but the kit's rails, to shift a row by whole sites
+SHIM = "sky130_fd_sc_hd__fill_1"
+
+
+def offset_rows(cell: str, per_row: int = 2) -> list[list[str]]:
+    """Rows of tap | cell x per_row | tap, every other one shifted right by k sites (k = 1
+    up to the cell's width less one, by kit fill_1 shims), so that across each shared rail
+    the cell meets its mirror image at every offset a placer can give it: the cell's own
+    drawing near a rail must abut itself shifted, not only aligned."""
+    sites = stick.parse(build.stick_path(cell)).sites
+    rows = []
+    for k in range(1, max(sites, 2)):
+        rows += [[TAP] + [cell] * per_row + [TAP], [SHIM] * k + [TAP] + [cell] * per_row + [TAP]]
+    return rows
+
+
 @dataclass
 class ArrayDrc:
     name: str

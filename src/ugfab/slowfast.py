@@ -64,9 +64,11 @@ class Row:
 
 
 def _keys(lib: liberty.Group, cell: str) -> list[tuple[str, str, str | None]]:
-    """(output, related pin, when) of every timing group, in the file's order."""
+    """(output, related pin, when) of every delay group (one with cell_rise), in the file's
+    order; a latch's setup, hold and pulse-width groups are constraints, not arcs."""
     return [(p.args[0], t.get("related_pin"), t.get("when"))
-            for p in liberty.cell(lib, cell).all("pin") for t in p.all("timing")]
+            for p in liberty.cell(lib, cell).all("pin") for t in p.all("timing")
+            if any(g.kind == "cell_rise" for g in t.groups)]
 
 
 def _side(tabs: dict[str, liberty.Table], ref: dict[str, float], worse, loads: int) -> Side:

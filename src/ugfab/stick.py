@@ -71,6 +71,17 @@ class PinDecl:
     at: int = 1   # text column of COLUMN on the pin line
 
 
+@dataclass(frozen=True)
+class Latch:
+    """`latch Q QB enable WE data D`: Q follows D while WE is high and holds its value
+    while WE is low; QB is always !Q (Liberty's latch group with IQ and IQN)."""
+    q: str
+    qn: str
+    enable: str
+    data: str
+    line: int
+
+
 @dataclass
 class Stick:
     path: Path
@@ -80,6 +91,7 @@ class Stick:
     pins: list = field(default_factory=list)
     functions: dict = field(default_factory=dict)    # output -> Liberty expression
     complements: dict = field(default_factory=dict)  # pin -> the pin it is always the inverse of
+    latch: Latch | None = None                       # a level-sensitive storage element, if any
     planes: dict = field(default_factory=dict)
 
     @property
@@ -255,10 +267,15 @@ def parse(path) -> Stick:
         if (p.col, r) not in st.planes["li1"].nodes:
             raise st.err(p.line, p.at, f"pin {p.name}: no li1 at column {p.col}, row {p.row}")
     outputs, inputs = st.pin_names("output"), st.pin_names("input")
+    if st.latch is not None:
+        for out in (st.latch.q, st.latch.qn):
+            if out in st.functions:
+                raise st.err(st.latch.line, 1, f"latch: output {out} also has a function: a latch output "
+                                               "is its stored bit")
     for ln, col, name, role in refs:
-        if role == "output" and name not in outputs:
-            raise st.err(ln, col, f"function: '{name}' is no output pin")
-        if role != "output" and name not in inputs:
+        if role in ("output", "latch output") and name not in outputs:
+            raise st.err(ln, col, f"{'function' if role == 'output' else 'latch'}: '{name}' is no output pin")
+        if role not in ("output", "latch output") and name not in inputs:
             kind = "an output" if name in outputs else "no input"
             raise st.err(ln, col, f"{role}: '{name}' is {kind} pin")
     return st
@@ -316,6 +333,19 @@ def _header(st: Stick, ln: int, line: str, seen: dict, refs: list):
         _function(st, ln, line, m.end(), names)
         refs += [(ln, col, name, f"function {out}") for name, col in names]
         st.functions[out] = line[m.end():].strip()
+    elif key == "latch":
+        # latch Q QB enable WE data D
+        if len(words) != 7 or words[3] != "enable" or words[5] != "data":
+            raise st.err(ln, 1, "latch: expected 'latch Q QB enable EN data D'")
+        if "latch" in seen:
+            raise st.err(ln, 1, f"latch: given twice (first on line {seen['latch']})")
+        seen["latch"] = ln
+        names = (words[1], words[2], words[4], words[6])
+        if len(set(names)) != 4:
+            raise st.err(ln, at[1], "latch: Q, QB, the enable and the data pin must be four different pins")
+        refs += [(ln, at[1], words[1], "latch output"), (ln, at[2], words[2], "latch output"),
+                 (ln, at[4], words[4], "latch enable"), (ln, at[6], words[6], "latch data")]
+        st.latch = Latch(words[1], words[2], words[4], words[6], ln)
     elif key == "complement":
         if len(words) != 3:
             raise st.err(ln, 1, "complement: expected 'complement PIN OTHER' (PIN is always !OTHER)")

@@ -24,18 +24,27 @@ def write_views(cell: str, outdir: Path | None = None, jobs: int = 2, liberty: b
     written = [out / f"{cell}.lef", out / f"{cell}.cdl"]
     shutil.copyfile(b.lef, written[0])
     written[1].write_text(netlist.cdl([cell]))
-    if liberty and b.geometry.stick.pins:
-        from . import chain, char, corners, datasheet, inversion, slowfast, verilog
-        libs = char.characterise(cell, list(corners.LIBERTY_CORNERS), out, jobs=jobs,
-                                 workdir=out / "_build" / "char")
+    st = b.geometry.stick
+    if liberty and st.pins:
+        from . import chain, char, corners, datasheet, inversion, latchchar, slowfast, verilog
+        # a latch's Liberty has its own characteriser (latch group, constraints)
+        characterise = latchchar.characterise if st.latch else char.characterise
+        libs = characterise(cell, list(corners.LIBERTY_CORNERS), out, jobs=jobs,
+                            workdir=out / "_build" / "char")
         written += libs
         written.append(verilog.write(cell, out))
         if cell == chain.CELL:
             written.append(chain.write(cell, chain.report_path(cell, out),
                                        out / "_build" / "chain", jobs, libdir=out)[0])
         written.append(slowfast.write(cell, out, out))
-        written.append(inversion.write_csv(inversion.invert(cell, jobs=jobs, workdir=out / "_build" / "invert"),
-                                        out / inversion.file_name(cell)))
+        if st.latch is None:
+            written.append(inversion.write_csv(inversion.invert(cell, jobs=jobs, workdir=out / "_build" / "invert"),
+                                               out / inversion.file_name(cell)))
+        else:
+            from . import writemargin
+            rec = out / writemargin.file_name(cell)
+            rec.write_text(writemargin.record(jobs, out / "_build" / "writemargin", libdir=out))
+            written.append(rec)
         written.append(datasheet.write(cell, out, out))
     shutil.rmtree(out / "_build")
     return written
@@ -78,8 +87,9 @@ def compare(cell: str, regenerated: Path) -> list[str]:
     from . import inversion, slowfast
     committed = view_dir(cell)
     out: list[str] = []
+    from . import writemargin
     for name in (f"{cell}.lef", f"{cell}.cdl", f"{cell}.v", f"{cell}.md", f"{cell}.chain.md",
-                 slowfast.file_name(cell), inversion.file_name(cell)):
+                 slowfast.file_name(cell), inversion.file_name(cell), writemargin.file_name(cell)):
         a, b = committed / name, regenerated / name
         if not b.exists() and not a.exists():
             continue

@@ -1,14 +1,17 @@
 // An 8:1 mux tree of tgmux2 between registers: the routing multiplexer of an eFPGA tile
-// in miniature. Each select bit is a kit flop whose Q and Q_N drive S and SB, the way a
-// configuration cell does; the data registers are RTL for the flow to synthesise.
-module mux8 (clk, d, sel_d, q);
+// in miniature. Each select bit is a cfg_latch, written from sel_d (and its inverse, from
+// a kit inverter as a column's data driver gives it) while we is high and holding while
+// it is low; its Q and QB drive S and SB. The data registers are RTL for the flow to
+// synthesise.
+module mux8 (clk, we, d, sel_d, q);
   input clk;
+  input we;
   input [7:0] d;
   input [2:0] sel_d;
   output reg q;
 
   reg [7:0] dr;
-  wire [2:0] s, sb;
+  wire [2:0] s, sb, sel_b;
   wire [3:0] l0;
   wire [1:0] l1;
   wire z;
@@ -21,7 +24,8 @@ module mux8 (clk, d, sel_d, q);
   genvar i;
   generate
     for (i = 0; i < 3; i = i + 1) begin : cfg
-      sky130_fd_sc_hd__dfxbp_1 bit_ (.CLK(clk), .D(sel_d[i]), .Q(s[i]), .Q_N(sb[i]));
+      sky130_fd_sc_hd__inv_1 inv_ (.A(sel_d[i]), .Y(sel_b[i]));
+      cfg_latch bit_ (.D(sel_d[i]), .DB(sel_b[i]), .WE(we), .Q(s[i]), .QB(sb[i]));
     end
     for (i = 0; i < 4; i = i + 1) begin : lvl0
       tgmux2 m (.D0(dr[2*i]), .D1(dr[2*i+1]), .S(s[0]), .SB(sb[0]), .Z(l0[i]));

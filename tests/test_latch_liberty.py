@@ -1,0 +1,278 @@
+"""cfg_latch's Liberty (docs/liberty.md, Latches), characterised once per module at two
+corners by ugfab.latchchar:
+
+(1) the file holds the latch group, the functions, the pins and every group kind the kit
+    writes for its dlxtp_1, with DB's groups those of D (senses and constraint edges
+    swapped), and OpenSTA reads it without a warning;
+(2) setup and the pulse width are positive, the sampling window (setup + hold) is open,
+    and every search's final bracket is within its stated resolution;
+(3) at the corner where the grid is tightest, every grid cell's centre interpolates
+    within char.CHECK_REL / CHECK_ABS of a simulation there, and that gate reports a table
+    entry moved just past the limit and not one moved just inside it;
+(4) the written criterion is the one applied: a D edge at the written setup (hold) passes
+    it, one 10 % of the setup later (one bracket earlier than the hold) fails it;
+(5) the leakage of a stored state equals an operating point with .nodeset on Q and QB.
+"""
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+
+import pytest
+
+from ugfab import char, kit as _kit, latchchar, liberty, spicebench
+
+CELL = "cfg_latch"
+CORNERS = ("tt_025C_1v80", "ss_n40C_1v60")
+# the corner where the grid's interpolation is tightest (0.81 of the rule at its worst centre)
+DENSE_CORNER = "ss_n40C_1v60"
+# a planted table entry is moved to put the interpolation this far past / inside the rule
+PLANT = (1.02, 0.98)
+# setup entries whose criterion is re-run: (enable slew index, D slew index, D rising)
+TRIALS = ((0, 0, True), (1, 2, False), (2, 1, True))
+# the written setup moved later by this fraction of itself must fail
+SETUP_LATER = 0.10
+# leakage by write-and-hold against .nodeset operating points
+LEAK_AGREE = 1e-3
+
+
+@pytest.fixture(scope="module")
+def latch(kit, tmp_path_factory):
+    """(dut, {corner: Liberty path}, {corner: search record}) of one characterisation."""
+    work = tmp_path_factory.mktemp("latch")
+    d = spicebench.dut(CELL, work)
+    paths = latchchar.characterise(CELL, list(CORNERS), work / "lib", jobs=2, workdir=work, pex=d.pex)
+    libs = {p.name.split("__")[1].removesuffix(".lib"): p for p in paths}
+    records = {c: json.loads((work / c / "latch.json").read_text()) for c in CORNERS}
+    return d, libs, records, work
+
+
+def _pin(lib, name):
+    return liberty.cell(lib, CELL).one("pin", name)
+
+
+def _timing(pin, related, kind):
+    hits = [t for t in pin.all("timing") if t.get("related_pin") == related and t.get("timing_type") == kind]
+    assert len(hits) == 1, (pin.args, related, kind, len(hits))
+    return hits[0]
+
+
+def _constraint(lib, pin, kind, edge):
+    return liberty.table(_timing(_pin(lib, pin), "WE", kind).one(f"{edge}_constraint"))
+
+
+# ----------------------------------------------------------------------------- (1)
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_latch_groups_and_kinds(latch, corner):
+    d, libs, _records, _ = latch
+    lib = liberty.read(libs[corner])
+    assert lib.args == [char.library_name(corner, CELL)]
+    c = liberty.cell(lib, CELL)
+    la = c.one("latch")
+    assert la.args == list(latchchar.LATCH_VARS) and la.get("enable") == "WE" and la.get("data_in") == "D"
+    assert [p.args[0] for p in c.all("pin")] == ["D", "DB", "WE", "Q", "QB"]
+    assert _pin(lib, "Q").get("function") == "IQ" and _pin(lib, "QB").get("function") == "IQN"
+    assert _pin(lib, "WE").get("clock") == "true"
+    for p in ("D", "DB", "WE"):
+        pin = _pin(lib, p)
+        assert pin.get("direction") == "input"
+        assert float(pin.get("max_transition")) == char.MAX_TRANSITION
+        assert 0.0002 < float(pin.get("capacitance")) < 0.02, p
+    # output arcs: kinds, senses, grid, and DB's tables those of D (one event)
+    want = {"Q": [("D", "positive_unate", "combinational"), ("DB", "negative_unate", "combinational"),
+                  ("WE", "non_unate", "rising_edge")],
+            "QB": [("D", "negative_unate", "combinational"), ("DB", "positive_unate", "combinational"),
+                   ("WE", "non_unate", "rising_edge")]}
+    for out, arcs in want.items():
+        got = [(t.get("related_pin"), t.get("timing_sense"), t.get("timing_type")) for t in _pin(lib, out).all("timing")]
+        assert got == arcs
+        tabs = {rel: liberty.arc_tables(lib, CELL, out, rel) for rel, _, _ in arcs}
+        for rel in tabs:
+            assert set(tabs[rel]) == set(liberty.TABLES)
+            for t in tabs[rel].values():
+                assert t.index_1 == list(latchchar.LATCH_SLEWS) and t.index_2 == list(latchchar.LATCH_LOADS)
+                assert all(v > 0 for row in t.values for v in row)
+        assert tabs["DB"]["cell_rise"].values == tabs["D"]["cell_rise"].values
+        mc = float(_pin(lib, out).get("max_capacitance"))
+        assert latchchar.LATCH_LOADS[0] < mc < latchchar.LATCH_LOADS[-1], (out, mc)
+    # the event's energy is on Q alone, per related pin
+    assert [g.get("related_pin") for g in _pin(lib, "Q").all("internal_power")] == ["D", "DB", "WE"]
+    assert not _pin(lib, "QB").all("internal_power")
+    for rel in ("D", "WE"):
+        assert set(liberty.power_tables(lib, CELL, "Q", rel)) == set(liberty.POWER_TABLES)
+    assert [g.get("when") for g in _pin(lib, "D").all("internal_power")] == ["!WE&!Q", "!WE&Q"]
+    assert [g.get("when") for g in _pin(lib, "WE").all("internal_power")] == ["!D&!Q", "D&Q"]
+    assert not _pin(lib, "DB").all("internal_power")
+    # constraints: setup and hold on D and DB against WE's fall, DB's edges swapped
+    n = len(latchchar.CONSTRAINT_SLEWS)
+    for p in ("D", "DB"):
+        for kind in ("setup_falling", "hold_falling"):
+            t = _timing(_pin(lib, p), "WE", kind)
+            assert float(t.get("violation_delay_degrade_pct")) == latchchar.DEGRADE * 100
+            for edge in ("rise", "fall"):
+                tab = liberty.table(t.one(f"{edge}_constraint"))
+                assert tab.index_1 == tab.index_2 == list(latchchar.CONSTRAINT_SLEWS)
+                assert len(tab.values) == n and all(len(r) == n for r in tab.values)
+    for kind in ("setup_falling", "hold_falling"):
+        assert (_constraint(lib, "DB", kind, "rise").values == _constraint(lib, "D", kind, "fall").values)
+        assert (_constraint(lib, "DB", kind, "fall").values == _constraint(lib, "D", kind, "rise").values)
+    mpw = _timing(_pin(lib, "WE"), "WE", "min_pulse_width")
+    assert mpw.get("related_output_pin") == "Q"
+    assert liberty.table(mpw.one("rise_constraint")).index_1 == list(latchchar.CONSTRAINT_SLEWS)
+    # leakage: every consistent state of D, WE and Q, the mean as the cell's
+    leaks = {g.get("when"): float(g.get("value")) for g in c.all("leakage_power")}
+    assert set(leaks) == {latchchar.when(s) for s in latchchar.leakage_states(d)}
+    assert len(leaks) == 6 and "D&WE&!Q" not in leaks and "!D&WE&Q" not in leaks
+    assert float(c.get("cell_leakage_power")) == pytest.approx(sum(leaks.values()) / len(leaks), rel=1e-6)
+    assert all(v >= char.LEAK_FLOOR for v in leaks.values())
+
+
+def test_opensta_reads_it_without_warning(latch, tmp_path):
+    _d, libs, _records, _ = latch
+    (tmp_path / "top.v").write_text(
+        "module top (d, db, we, q, qb);\n  input d, db, we;\n  output q, qb;\n"
+        "  cfg_latch u1 (.D(d), .DB(db), .WE(we), .Q(q), .QB(qb));\nendmodule\n")
+    for lib in libs.values():
+        (tmp_path / "run.tcl").write_text(
+            f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
+            "create_clock -name we -period 10 [get_ports we]\n"
+            "set_input_delay 1 -clock we [get_ports {d db}]\n"
+            "set_output_delay 0 -clock we [get_ports {q qb}]\n"
+            "set_input_transition 0.1 [all_inputs]\nset_load 0.005 [get_ports {q qb}]\n"
+            "report_checks -path_delay min_max\nreport_check_types -min_pulse_width -verbose\n"
+            "report_dcalc -from u1/WE -to u1/Q\n")
+        proc = subprocess.run([_kit.tool("sta"), "-no_init", "-exit", "run.tcl"], cwd=tmp_path,
+                              capture_output=True, text=True)
+        log = proc.stdout + proc.stderr
+        assert proc.returncode == 0, log
+        assert not [ln for ln in log.splitlines() if "Warning" in ln], log
+        # OpenSTA took the cell for a latch: D is checked against WE, WE's pulse width too
+        assert "positive level-sensitive latch clocked by we" in log, log
+        assert "required pulse width (high)" in log, log
+
+
+# ----------------------------------------------------------------------------- (2)
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_constraints_are_physical_and_resolved(latch, corner):
+    _d, libs, records, _ = latch
+    lib, rec = liberty.read(libs[corner]), records[corner]
+    n = len(latchchar.CONSTRAINT_SLEWS)
+    assert rec["steps"] == latchchar.BISECT_STEPS
+    for edge in ("rise", "fall"):
+        setup = _constraint(lib, "D", "setup_falling", edge).values
+        hold = _constraint(lib, "D", "hold_falling", edge).values
+        for i in range(n):
+            for j in range(n):
+                assert setup[i][j] > 0, (edge, i, j)
+                # the sampling window has a width: D must hold still around WE's fall
+                assert setup[i][j] + hold[i][j] > 0, (edge, i, j)
+                for kind, table in (("setup", setup), ("hold", hold)):
+                    s = rec[kind][edge][i][j]
+                    assert 0 < s["width"] <= latchchar.resolution(i, j), (kind, edge, i, j, s)
+                    assert table[i][j] == pytest.approx(s["value"], rel=1e-9, abs=1e-9)
+    mpw = liberty.table(_timing(_pin(lib, "WE"), "WE", "min_pulse_width").one("rise_constraint"))
+    for i, v in enumerate(r[0] for r in mpw.values):
+        assert v > 0
+        assert 0 < rec["mpw"][i]["width"] <= latchchar.resolution(i)
+        assert v == pytest.approx(rec["mpw"][i]["value"], rel=1e-9)
+    # a slower D edge needs more setup: the storage node follows it later after its 50 %
+    for edge in ("rise", "fall"):
+        setup = _constraint(lib, "D", "setup_falling", edge).values
+        for i in range(n):
+            assert setup[i] == sorted(setup[i]), (edge, i)
+
+
+# ----------------------------------------------------------------------------- (3)
+
+@pytest.fixture(scope="module")
+def centres(latch):
+    d, _libs, _records, work = latch
+    slews, loads = char.cell_centres(latchchar.LATCH_SLEWS, latchchar.LATCH_LOADS)
+    return latchchar.resimulate(CELL, DENSE_CORNER, work, slews, loads, pex=d.pex)
+
+
+def test_every_grid_cell_centre_interpolates(latch, centres):
+    d, libs, _records, _ = latch
+    assert len(centres.slews) == len(latchchar.LATCH_SLEWS) - 1
+    assert len(centres.loads) == len(latchchar.LATCH_LOADS) - 1
+    assert latchchar.interpolation_misses(libs[DENSE_CORNER], d, centres) == []
+
+
+def _one_point(r: latchchar.LatchResult, arc: latchchar.Arc, i: int, j: int) -> latchchar.LatchResult:
+    """r reduced to one arc at one point."""
+    g = latchchar.Arc(arc.pin, arc.out, arc.sense, arc.kind,
+                      {n: [[arc.tables[n][i][j]]] for n in liberty.TABLES})
+    return latchchar.LatchResult(r.cell, r.corner, (r.slews[i],), (r.loads[j],), [g], {}, [], [], {})
+
+
+def _plant(text: str, out: str, related: str, name: str, i: int, j: int, value: float) -> str:
+    """The Liberty text with entry [i][j] of `name` in the timing group related -> out set."""
+    grp = text.index("timing () {", text.index(f'pin ("{out}")'))
+    while f'related_pin : "{related}";' not in text[grp:text.find("timing () {", grp + 1)]:
+        grp = text.index("timing () {", grp + 1)
+    tab = text.index(f"{name} (", grp)
+    start = text.index("values(", tab)
+    end = text.index(");", start)
+    rows = [liberty.numbers(r) for r in re.findall(r'"([^"]*)"', text[start:end])]
+    rows[i][j] = value
+    body = "values(" + ", \\\n".join('"' + ", ".join(liberty.fmt(x) for x in r) + '"' for r in rows)
+    return text[:start] + body + text[end:]
+
+
+def test_interpolation_gate_fails_just_past_the_rule(latch, centres, tmp_path):
+    d, libs, _records, _ = latch
+    lib = libs[DENSE_CORNER]
+    text = lib.read_text()
+    arc = centres.arc("D", "Q")
+    name, i, j = "cell_rise", 2, 1          # the centre of grid cell (2, 1)
+    sim = arc.tables[name][i][j]
+    tab = liberty.arc_tables(liberty.read(lib), CELL, "Q", "D")[name]
+    lut = tab.at(centres.slews[i], centres.loads[j])
+    tol = max(char.CHECK_REL * abs(sim), char.CHECK_ABS)
+    point = _one_point(centres, arc, i, j)
+    for k, factor in enumerate(PLANT):
+        # at a cell's centre each of its four entries weighs a quarter
+        entry = tab.values[i][j] + 4 * (sim + factor * tol - lut)
+        p = tmp_path / f"planted{k}.lib"
+        p.write_text(_plant(text, "Q", "D", name, i, j, entry))
+        got = latchchar.interpolation_misses(p, d, point)
+        if factor > 1:
+            assert len(got) == 1 and f"D->Q {name}" in got[0], got
+        else:
+            assert got == [], got
+
+
+# ----------------------------------------------------------------------------- (4)
+
+def test_the_written_criterion_is_the_applied_one(latch, tmp_path):
+    d, libs, records, _ = latch
+    lib, rec = liberty.read(libs[DENSE_CORNER]), records[DENSE_CORNER]
+    points = []
+    for i, j, up in TRIALS:
+        edge = "rise" if up else "fall"
+        s = _constraint(lib, "D", "setup_falling", edge).values[i][j]
+        h = _constraint(lib, "D", "hold_falling", edge).values[i][j]
+        hw = rec["hold"][edge][i][j]["width"]
+        # the step is wider than the search's bracket, so the verdict is not the search's noise
+        assert SETUP_LATER * s > rec["setup"][edge][i][j]["width"]
+        points += [(i, j, up, -s), (i, j, up, -s * (1 - SETUP_LATER)), (i, j, up, h), (i, j, up, h - hw)]
+    got = latchchar.trials(d, DENSE_CORNER, tmp_path, points)
+    for k in range(len(TRIALS)):
+        (sp_at, _), (sp_later, _), (_, hp_at), (_, hp_earlier) = got[4 * k:4 * k + 4]
+        assert sp_at and not sp_later, (TRIALS[k], got[4 * k:4 * k + 4])
+        assert hp_at and not hp_earlier, (TRIALS[k], got[4 * k:4 * k + 4])
+
+
+# ----------------------------------------------------------------------------- (5)
+
+def test_leakage_of_a_stored_state_is_an_operating_point(latch, tmp_path):
+    d, libs, _records, _ = latch
+    c = liberty.cell(liberty.read(libs[DENSE_CORNER]), CELL)
+    written = {g.get("when"): float(g.get("value")) for g in c.all("leakage_power")}
+    runs = spicebench.parallel(lambda q: latchchar.nodeset_leakage(d, DENSE_CORNER, tmp_path / str(q), q),
+                               [False, True], 2)
+    for wh, nw in runs[0] + runs[1]:
+        assert abs(written[wh] - nw) <= LEAK_AGREE * nw, (wh, written[wh], nw)

@@ -22,6 +22,7 @@ regenerated views equal the committed ones. It needs the kit at `$PDK_ROOT/sky13
 | cell | what | sites | area |
 |---|---|---|---|
 | `tgmux2` | transmission-gate 2:1 mux, Z = S ? D1 : D0; S and SB from a config latch's Q/QB, no select inverter | 4 | 5.005 um² |
+| `cfg_latch` | configuration latch: Q takes D while WE is high, holds while WE is low; DB is !D (a differential, ratioed write through two nfets), Q and QB drive a tgmux2's S and SB | 6 | 7.507 um² |
 | `tap` | well and substrate tie, row end | 2 | 2.502 um² |
 
 The cells share rows with `sky130_fd_sc_hd`: same site (`unithd`, 0.46 x 2.72 um), met1

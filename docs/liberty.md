@@ -131,3 +131,90 @@ pin (S) alone, since it is one event.
 transition of any of its groups, with the grid's fastest input slew, reaches
 max_transition (linear in load between table points), or the grid's last load if it does
 not reach it there. The README's sign-off table holds the values.
+
+## Latches
+
+A cell whose stick declares `latch Q QB enable WE data D` (cfg_latch) holds a bit: Q
+follows D while WE is high and keeps it while WE is low; QB is always !Q, and D's
+complement DB (`complement DB D`) is always !D. Its Liberty is written by
+`ugfab.latchchar` (`latchchar.characterise`, which `ugfab views` and `ugfab char` call
+for such a cell) as the kit writes `sky130_fd_sc_hd__dlxtp_1`; everything above holds
+unless said here. The numbers named below live in `src/ugfab/latchchar.py`.
+
+**Bench.** As above: the Magic extraction with parasitic C, D and DB (they reach the
+write devices' sources and drains) behind `char.DRIVER`'s resistance, WE (gates only) from
+an ideal source, D and DB one event. Q and QB are the storage nodes themselves, not
+buffered: the load on one slows the other's edge. Both carry the table's load in every
+run, which is how the latch is used (Q and QB drive the two gates of a pair); behind
+unequal loads the table of the lighter output is pessimistic. Each run starts from an
+operating point with WE high, where the cell has one state; a stored value is written
+before WE falls.
+
+**Groups.** `latch ("IQ", "IQN") { enable : "WE"; data_in : "D"; }`, Q's `function` is
+`"IQ"`, QB's `"IQN"`, WE has `clock : "true"`. Each output has three timing groups:
+
+- D (`combinational`, positive_unate to Q, negative_unate to QB): WE high, D rises, holds,
+  falls, holds; delays from D's source's 50 % crossing, as for any data input;
+- DB, with the same tables and the opposite sense (the same event);
+- WE (`rising_edge`, `non_unate`): WE falls (a `char.REF_SLEW` ramp), D takes the value
+  Q does not hold, WE rises with the table's slew and Q flips; `cell_rise` is the delay
+  from WE's 50 % rise to Q rising, `cell_fall` to Q falling.
+
+Index: input slew `LATCH_SLEWS` x load on each output `LATCH_LOADS` (6 x 5); bilinear
+interpolation meets the 5 % / 2 ps rule at the centre of every grid cell at every
+corner (the comment above the constants gives the coarser grids that miss it).
+
+**Setup and hold** (`setup_falling`, `hold_falling` on D against WE, with
+`violation_delay_degrade_pct : 10`). Index `vio_3_3_1`: WE's slew (related_pin_transition)
+x D's slew (constrained_pin_transition), `CONSTRAINT_SLEWS` (0.01, 0.5, 1.5 ns, the kit's);
+`rise_constraint` is D rising. Q and QB carry `CONSTRAINT_LOAD` (5 fF) each. WE falls with
+its 50 % crossing at t_WE; D (with DB) switches with its 50 % crossing at t_WE + x, Q holding
+D's old value:
+
+- setup passes at x when Q takes the new value, crossing 50 % no later than
+  d0 + `DEGRADE` x |d0| after D's 50 % crossing, where d0 is D -> Q with ample setup
+  (D 50 % at x = -B, below), and Q and QB end within `RAIL_TOL` (10 %) of their new rails
+  once the cell has settled. Setup is -x at the latest passing x;
+- hold passes at x when neither Q nor QB leaves its captured rail by more than
+  `HOLD_GLITCH` (10 %) of VDD, from the start of the run to its end. Hold is x at the
+  earliest passing x (negative: D may change before WE's 50 % fall).
+
+Both are bisections of exactly `BISECT_STEPS` (9) steps over x in [-B, B] with
+B = `BRACKET_MARGIN` (1 ns) + half of each ramp (0-100 %); both ends are simulated first
+and must pass setup (x = -B) and hold (x = B), else the run fails. Setup and hold share
+steps until one passes neither, which then lies between the two bounds. The written
+figure is the passing end of the final bracket (pessimistic); the bracket, 2B / 2^9
+(4 to 14 ps), is `latchchar.resolution`, and each corner's searches are recorded with
+their widths in `latch.json` beside its deck. DB's groups are D's with rise and fall
+swapped (DB rising is D falling).
+
+**Minimum pulse width** (`min_pulse_width` on WE, `related_output_pin : "Q"`,
+`rise_constraint` over WE's slew, `constraint_3_0_1`): the narrowest high pulse of WE,
+50 %-50 %, that writes the value Q does not hold, Q and QB ending within `RAIL_TOL` of the
+new rails once the cell has settled after WE falls; the worse of writing 1 over 0 and
+0 over 1. A pulse narrower than its ramp is a triangle with the same slopes, peaking
+below VDD. Bisection as above over [0, ramp + `BRACKET_MARGIN`].
+
+**Pin capacitance** is the largest of the runs of `latchchar.cap_runs`: D with WE high
+(a write: D's source also charges Q's node and carries the write's crowbar current,
+which makes D's figure several times WE's), D with WE low and either value stored, WE
+with D equal to Q (no output moves) and WE writing the opposite value.
+
+**Internal power.** Q and QB switch in one event; its energy is on Q alone (QB has no
+output `internal_power`), with both loads' 1/2 C V^2 taken out. Q has one group per
+related pin: D and DB (the transparent edge; the same tables) and WE (the write).
+Input pins carry the toggles that move no output: D with WE low (`when` "!WE&!Q",
+"!WE&Q"), WE with D equal to Q ("!D&!Q", "D&Q"); D's energy includes DB's (one event).
+
+**Leakage.** One `leakage_power` per consistent state of D, WE and the stored Q (with WE
+high Q = D), `when` over D, WE and Q as the kit writes it ("D&!WE&Q"); the mean is
+`cell_leakage_power`. With WE low the cell has two operating points, and an operating
+point of its own finds either. So each state is written (WE high with D at the stored
+value, WE falls, D takes the state's value) and held `LEAK_HOLD` (1 s) with growing
+time steps: the last step, a tenth of a second long, is the DC solution continued from
+the stored state. `latchchar.nodeset_leakage` computes the same states by operating
+points with `.nodeset` on Q and QB; the two agree to 0.05 %. Gmin and the floor are as
+above.
+
+**Limits** as above: `max_capacitance` per output from its groups at the fastest slew
+(Q and QB alike), `max_transition` 1.5 ns on D, DB and WE.

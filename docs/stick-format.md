@@ -33,6 +33,7 @@ pin D0 input at 3 n1            # NAME input|output|inout at COLUMN ROW: the li1
                                 #   through that node is the pin
 function Z = (S&D1) | (!S&D0)   # Liberty expression of an output over the inputs
 complement SB S                 # SB is always driven as !S (a latch's Q/QB pair)
+latch Q QB enable WE data D     # (cfg_latch) Q takes D while WE is high, holds while low
 ```
 
 Supply pins are not declared: every cell has the rails `VPWR` and `VGND` (met1, from the
@@ -62,6 +63,13 @@ operand or `()` is an error at its column.
 
 `complement PIN OTHER` says PIN is always !OTHER; both are input pins, they differ, and a
 pin stands in at most one `complement` line.
+
+`latch Q QB enable EN data D` makes the cell a level-sensitive latch (Liberty's
+`latch ("IQ","IQN") { enable : "EN"; data_in : "D"; }`): output Q is the stored bit,
+which takes input D while input EN is high and holds while EN is low, and output QB is
+always !Q. The four pins differ, Q and QB have no `function`, and the line is given at
+most once. A second data input that is always !D (a differential write) is declared with
+`complement DB D`.
 
 ## Planes
 
