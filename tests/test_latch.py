@@ -69,14 +69,16 @@ def _specify(text: str) -> dict[str, tuple[float, ...]]:
     out = {}
     for m in re.finditer(r"^\s*(.*?)\s*=\s*\(([-0-9.]+), ([-0-9.]+)\);$", body, re.M):
         out[m[1]] = (float(m[2]), float(m[3]))
-    for m in re.finditer(r"^\s*(\$\w+)\((.*), ([-0-9.]+)(, 0)?, notifier\);$", body, re.M):
-        out[f"{m[1]}({m[2]})"] = (float(m[3]),)
+    for m in re.finditer(r"^\s*\$setuphold\((.*), ([-0-9.]+), ([-0-9.]+), notifier\);$", body, re.M):
+        out[f"$setuphold({m[1]})"] = (float(m[2]), float(m[3]))
+    for m in re.finditer(r"^\s*\$width\((.*), ([-0-9.]+), 0, notifier\);$", body, re.M):
+        out[f"$width({m[1]})"] = (float(m[2]),)
     return out
 
 
 def test_specify_block_is_the_liberty():
     """Each path and check of the model against the reference Liberty, read here with the
-    Liberty reader: the transparent and enable paths, $setup/$hold per data edge against
+    Liberty reader: the transparent and enable paths, a $setuphold per data edge against
     WE's fall, and $width of WE's pulse."""
     spec = _specify(MODEL.read_text())
     lib = liberty.read(REF_LIB)
@@ -101,14 +103,13 @@ def test_specify_block_is_the_liberty():
                 key = f"({rel} {verilog.POLARITY[g.get('timing_sense')]}=> {o})"
             want[key] = (round(r, 3), round(f, 3))
     for p in ("D", "DB"):
-        for g in cl.one("pin", p).all("timing"):
-            check, edge = verilog.CHECKS[g.get("timing_type")]
-            for kind, e in verilog.EDGE.items():
-                v = round(at(g, kind, char.REF_SLEW), 3)
-                args = f"{e} {p}, {edge} WE" if check == "$setup" else f"{edge} WE, {e} {p}"
-                want[f"{check}({args})"] = (v,)
+        setup, hold = ({g.get("timing_type"): g for g in cl.one("pin", p).all("timing")}[k]
+                       for k in ("setup_falling", "hold_falling"))
+        for kind, e in verilog.EDGE.items():
+            want[f"$setuphold(negedge WE, {e} {p})"] = (round(at(setup, kind, char.REF_SLEW), 3),
+                                                        round(at(hold, kind, char.REF_SLEW), 3))
     g = next(x for x in cl.one("pin", "WE").all("timing") if x.get("timing_type") == "min_pulse_width")
     want["$width(posedge WE)"] = (round(at(g, "rise_constraint"), 3),)
     assert spec == want
     kinds = {k.split("(")[0] for k in spec}
-    assert {"$setup", "$hold", "$width"} <= kinds
+    assert {"$setuphold", "$width"} <= kinds

@@ -10,18 +10,24 @@ corners by ugfab.latchchar:
     within char.CHECK_REL / CHECK_ABS of a simulation there, and that gate reports a table
     entry moved just past the limit and not one moved just inside it;
 (4) the written criterion is the one applied: a D edge at the written setup (hold) passes
-    it, one 10 % of the setup later (one bracket earlier than the hold) fails it;
-(5) the leakage of a stored state equals an operating point with .nodeset on Q and QB.
+    it, one 10 % of the setup later (one bracket earlier than the hold) fails it; a WE
+    pulse at the written width writes both values, and the failing end of each pulse
+    search fails the criterion although it still flips the cell (the delay bound
+    decides, not the flip);
+(5) the leakage of a stored state equals an operating point with .nodeset on Q and QB;
+(6) D's and DB's capacitance is the hold state's (WE low): the small-signal capacitance
+    of D, with DB in opposite phase and either value stored, averaged over D's bias.
 """
 from __future__ import annotations
 
 import json
+import math
 import re
 import subprocess
 
 import pytest
 
-from ugfab import char, kit as _kit, latchchar, liberty, spicebench
+from ugfab import char, corners as _corners, kit as _kit, latchchar, liberty, spicebench
 
 CELL = "cfg_latch"
 CORNERS = ("tt_025C_1v80", "ss_n40C_1v60")
@@ -35,6 +41,12 @@ TRIALS = ((0, 0, True), (1, 2, False), (2, 1, True))
 SETUP_LATER = 0.10
 # leakage by write-and-hold against .nodeset operating points
 LEAK_AGREE = 1e-3
+# D's capacitance: the ramp's charge against the small-signal C averaged over D's bias
+# (trapezoid over AC_STEPS intervals, at AC_FREQ, quasi-static for fF behind kilo-ohms);
+# they agree to 0.1 % at tt_025C_1v80
+AC_FREQ = 1e6
+AC_STEPS = 8
+CAP_AGREE = 0.01
 
 
 @pytest.fixture(scope="module")
@@ -79,7 +91,10 @@ def test_latch_groups_and_kinds(latch, corner):
         pin = _pin(lib, p)
         assert pin.get("direction") == "input"
         assert float(pin.get("max_transition")) == char.MAX_TRANSITION
-        assert 0.0002 < float(pin.get("capacitance")) < 0.02, p
+        assert 0.0002 < float(pin.get("capacitance")) < 0.005, p
+    # with WE low, D sees a pass nfet's junction and overlap: less than WE's two gates
+    for p in ("D", "DB"):
+        assert float(_pin(lib, p).get("capacitance")) < float(_pin(lib, "WE").get("capacitance")), p
     # output arcs: kinds, senses, grid, and DB's tables those of D (one event)
     want = {"Q": [("D", "positive_unate", "combinational"), ("DB", "negative_unate", "combinational"),
                   ("WE", "non_unate", "rising_edge")],
@@ -120,6 +135,7 @@ def test_latch_groups_and_kinds(latch, corner):
         assert (_constraint(lib, "DB", kind, "fall").values == _constraint(lib, "D", kind, "rise").values)
     mpw = _timing(_pin(lib, "WE"), "WE", "min_pulse_width")
     assert mpw.get("related_output_pin") == "Q"
+    assert float(mpw.get("violation_delay_degrade_pct")) == latchchar.DEGRADE * 100
     assert liberty.table(mpw.one("rise_constraint")).index_1 == list(latchchar.CONSTRAINT_SLEWS)
     # leakage: every consistent state of D, WE and Q, the mean as the cell's
     leaks = {g.get("when"): float(g.get("value")) for g in c.all("leakage_power")}
@@ -178,6 +194,11 @@ def test_constraints_are_physical_and_resolved(latch, corner):
         assert v > 0
         assert 0 < rec["mpw"][i]["width"] <= latchchar.resolution(i)
         assert v == pytest.approx(rec["mpw"][i]["value"], rel=1e-9)
+        # the worse of the two writes, each judged on both outputs' reference delays
+        assert v == pytest.approx(max(rec["mpw_write"][w][i]["value"] for w in ("0", "1")), rel=1e-9)
+        for w in ("0", "1"):
+            ref = rec["mpw_d0"][w][i]
+            assert set(ref) == {"Q", "QB"} and all(x > 0 for x in ref.values()), (w, i, ref)
     # a slower D edge needs more setup: the storage node follows it later after its 50 %
     for edge in ("rise", "fall"):
         setup = _constraint(lib, "D", "setup_falling", edge).values
@@ -266,6 +287,25 @@ def test_the_written_criterion_is_the_applied_one(latch, tmp_path):
         assert hp_at and not hp_earlier, (TRIALS[k], got[4 * k:4 * k + 4])
 
 
+def test_the_written_pulse_width_criterion_is_the_applied_one(latch, tmp_path):
+    d, libs, records, _ = latch
+    lib, rec = liberty.read(libs[DENSE_CORNER]), records[DENSE_CORNER]
+    written = [r[0] for r in liberty.table(_timing(_pin(lib, "WE"), "WE", "min_pulse_width")
+                                           .one("rise_constraint")).values]
+    points = []
+    for i in range(len(latchchar.CONSTRAINT_SLEWS)):
+        for w in ("1", "0"):
+            s = rec["mpw_write"][w][i]
+            points += [(i, w == "1", written[i]), (i, w == "1", s["value"] - s["width"])]
+    got = latchchar.pulse_trials(d, DENSE_CORNER, tmp_path, points)
+    for k in range(0, len(points), 2):
+        (at_ok, _), (narrow_ok, narrow_flips) = got[k], got[k + 1]
+        # the written width writes both values
+        assert at_ok, (points[k], got[k])
+        # each search's failing end still flips the cell, too late
+        assert not narrow_ok and narrow_flips, (points[k + 1], got[k + 1])
+
+
 # ----------------------------------------------------------------------------- (5)
 
 def test_leakage_of_a_stored_state_is_an_operating_point(latch, tmp_path):
@@ -276,3 +316,44 @@ def test_leakage_of_a_stored_state_is_an_operating_point(latch, tmp_path):
                                [False, True], 2)
     for wh, nw in runs[0] + runs[1]:
         assert abs(written[wh] - nw) <= LEAK_AGREE * nw, (wh, written[wh], nw)
+
+# ----------------------------------------------------------------------------- (6)
+
+def _ac_capacitance(d, corner: str, rundir, q: bool) -> tuple[float, float]:
+    """(mean small-signal C of D over its bias 0..VDD (pF), Q at the first bias (V)): WE
+    low, DB in opposite phase, outputs open, the stored value forced by .nodeset."""
+    c = _corners.parse(corner)
+    vdd = c.vdd
+    la = d.stick.latch
+    comp = d.complement_of(la.data)
+    D, DB, WE, Q, QB = (spicebench.node(p) for p in (la.data, comp, la.enable, la.q, la.qn))
+    L = spicebench.header(d, c, f"small-signal capacitance of {la.data} with {la.enable} low")
+    L += [f"V{D} {D} 0 DC 0 AC 1", f"V{DB} {DB} 0 DC {vdd:g} AC 1 180", f"V{WE} {WE} 0 0",
+          spicebench.instance(d), f"C{Q} {Q} 0 {char.C_OPEN:g}", f"C{QB} {QB} 0 {char.C_OPEN:g}",
+          f".nodeset v({Q})={vdd if q else 0:g} v({QB})={0 if q else vdd:g}", ".control",
+          "op", f'echo "STATE $&v({Q})"', "destroy all"]
+    for k in range(AC_STEPS + 1):
+        v = vdd * k / AC_STEPS
+        L += [f"alter v{D} dc = {v:g}", f"alter v{DB} dc = {vdd - v:g}", f"ac lin 1 {AC_FREQ:g} {AC_FREQ:g}",
+              f"let cd = -imag(i(v{D}))/{2 * math.pi * AC_FREQ:g}", f'echo "AC {k} $&cd"', "destroy all"]
+    L += ["quit", ".endc", ".end", ""]
+    out = spicebench.run("\n".join(L), rundir, "ac")
+    cv = [r[1] for r in spicebench.records(out, "AC", 2, str(rundir))]
+    assert len(cv) == AC_STEPS + 1
+    vq = spicebench.records(out, "STATE", 1, str(rundir))[0][0]
+    return (sum(cv) - (cv[0] + cv[-1]) / 2) / AC_STEPS * 1e12, vq
+
+
+def test_data_capacitance_is_the_hold_state(latch, tmp_path):
+    d, libs, _records, _ = latch
+    corner = CORNERS[0]
+    vdd = _corners.parse(corner).vdd
+    ac = {}
+    for q in (False, True):
+        ac[q], vq = _ac_capacitance(d, corner, tmp_path / str(q), q)
+        assert abs(vq - (vdd if q else 0.0)) < latchchar.RAIL_TOL * vdd, (q, vq)
+    want = max(ac.values())
+    lib = liberty.read(libs[corner])
+    for p in ("D", "DB"):
+        got = float(_pin(lib, p).get("capacitance"))
+        assert abs(got - want) <= CAP_AGREE * want, (p, got, ac)

@@ -42,33 +42,50 @@ def test_max_transition_is_the_spec_on_every_input():
     value = spec_table()["max_transition, every input pin"][0]
     spec = float(re.match(r"([0-9.]+) ns", value)[1])
     assert char.MAX_TRANSITION == spec == char.SLEWS[-1]
-    for c, p in LIBS.items():
-        cell = liberty.cell(liberty.read(p), CELL)
-        for pin in cell.all("pin"):
-            if pin.get("direction") == "input":
-                assert float(pin.get("max_transition")) == spec, (c, pin.args)
+    for name in sorted({c for c, _ in OUTPUTS}):
+        for c in corners.LIBERTY_CORNERS:
+            cell = liberty.cell(liberty.read(tech.liberty_path(name, c)), name)
+            for pin in cell.all("pin"):
+                if pin.get("direction") == "input":
+                    assert float(pin.get("max_transition")) == spec, (name, c, pin.args)
 
 
-def _worst_transition(lib, load: float) -> float:
-    """The slowest output transition of any group of Z at the fastest input slew."""
-    out = []
-    for t in liberty.timing_groups(lib, CELL, "Z"):
-        tabs = liberty.arc_tables(lib, CELL, "Z", t.get("related_pin"), t.get("when"))
-        out += [tabs[n].at(tabs[n].index_1[0], load) for n in ("rise_transition", "fall_transition")]
-    return max(out)
+# every output of every cell with Liberty views: its max_capacitance is a row of the spec
+OUTPUTS = [("tgmux2", "Z"), ("cfg_latch", "Q"), ("cfg_latch", "QB")]
 
 
+def _worst_transition(lib, load: float, cell: str = CELL, out: str = "Z") -> float:
+    """The slowest output transition of any delay group of the output at the fastest
+    input slew."""
+    vals = []
+    for t in liberty.timing_groups(lib, cell, out):
+        tabs = {g.kind: liberty.table(g) for g in t.groups if g.kind in ("rise_transition", "fall_transition")}
+        vals += [tb.at(tb.index_1[0], load) for tb in tabs.values()]
+    return max(vals)
+
+
+def test_every_output_has_a_spec_row():
+    from ugfab import build, spicebench
+    have = [(c, o) for c in build.all_cells() for o in spicebench.logical(c).outputs]
+    assert sorted(have) == sorted(OUTPUTS)
+    for cell, out in OUTPUTS:
+        assert f"max_capacitance, {cell} {out} (fF)" in spec_table()
+
+
+@pytest.mark.parametrize("cell,out", OUTPUTS)
 @pytest.mark.parametrize("corner", corners.LIBERTY_CORNERS)
-def test_max_capacitance_follows_its_rule_and_the_spec(corner):
-    lib = liberty.read(LIBS[corner])
-    cap = float(liberty.cell(lib, CELL).one("pin", "Z").get("max_capacitance"))
-    loads = liberty.arc_tables(lib, CELL, "Z", "D0")["cell_rise"].index_2
+def test_max_capacitance_follows_its_rule_and_the_spec(corner, cell, out):
+    lib = liberty.read(tech.liberty_path(cell, corner))
+    cap = float(liberty.cell(lib, cell).one("pin", out).get("max_capacitance"))
+    first = liberty.timing_groups(lib, cell, out)[0]
+    loads = liberty.table(next(g for g in first.groups if g.kind == "cell_rise")).index_2
     if cap < loads[-1]:
         # just below the limit the slowest transition is under max_transition, just above over it
-        assert _worst_transition(lib, cap * 0.99) < char.MAX_TRANSITION < _worst_transition(lib, cap * 1.01)
+        assert (_worst_transition(lib, cap * 0.99, cell, out) < char.MAX_TRANSITION
+                < _worst_transition(lib, cap * 1.01, cell, out))
     else:
-        assert cap == loads[-1] and _worst_transition(lib, cap) <= char.MAX_TRANSITION
-    row = spec_table()["max_capacitance, tgmux2 Z (fF)"]
+        assert cap == loads[-1] and _worst_transition(lib, cap, cell, out) <= char.MAX_TRANSITION
+    row = spec_table()[f"max_capacitance, {cell} {out} (fF)"]
     spec = dict(zip(spec_table()["corner"], row))
     assert float(spec[corner]) == pytest.approx(cap * 1000, rel=0.01), (corner, spec[corner], cap)
 

@@ -170,3 +170,45 @@ def test_report_is_deterministic():
     assert "| ff_027C_1v80 | 5.50 | 3.00 (writes again: 4.5, 5) |" in text
     assert "schematic, pulse: smallest 2.00 at fs_027C_1v80" in text
     assert "| ff_n40C_1v95 | 3.1% / 3.1% | 3.1% / 3.1% | no | yes |" in text
+
+
+# ----------------------------------------------------------------------------- the record
+RECORD = tech.view_dir(wm.CELL) / wm.file_name()
+# the record's rows re-run here: the probe's process (the margin at both temperature
+# extremes and supplies, the fault at its hottest corner) and the disturb at one corner
+RECHECK_FAULT_TEMP = 125
+RECHECK_DISTURB = "ss_n40C_1v60"
+RECORD_REL = 0.01       # as every other committed figure
+
+
+def _rows_of(text: str, corners_: set[str]) -> dict[tuple[str, str], str]:
+    """(section heading, corner) -> the table row of that corner in that section."""
+    out, sec = {}, ""
+    for ln in text.splitlines():
+        if ln.startswith("## "):
+            sec = ln
+        elif ln.startswith("| ") and ln.split("|")[1].strip() in corners_:
+            out[(sec, ln.split("|")[1].strip())] = ln
+    return out
+
+
+def test_committed_record_is_a_fresh_run(kit, parts, picked, tmp_path):
+    """The committed write record's rows at the probe's process (margin and fault) and
+    one disturb row, against the same studies run now (the layout copies of the fault
+    study at the record's widths)."""
+    from ugfab import views
+    text = RECORD.read_text()
+    assert f"(probe record): {picked}." in text
+    ms = wm.margin([c for c in wm.margin_corners(picked) if c.process == picked], parts, JOBS, tmp_path / "m")
+    hot = corners.make(picked, RECHECK_FAULT_TEMP, wm.NOMINAL_VDD)
+    b = build.build(build.stick_path(wm.CELL), tmp_path / "built", signoff=False)
+    layouts = {w: (parts.latch if w == 1.0 else wm.widened_copy(b, w, tmp_path / "lay" / f"w{w:g}"))
+               for w in wm.RECORD_LAYOUT_WIDTHS}
+    us = wm.upsize([hot], parts, JOBS, tmp_path / "u", layouts=layouts)
+    ds = wm.disturb([corners.parse(RECHECK_DISTURB)], parts, JOBS, tmp_path / "d")
+    fresh = wm.report(ms, us, ds, picked)
+    names = {m.corner for m in ms} | {u.corner for u in us} | {d.corner for d in ds}
+    want, have = _rows_of(fresh, names), _rows_of(text, names)
+    assert sorted(want) == sorted(have) and len(want) == len(ms) + len(us) + len(ds)
+    for k in want:
+        assert views.figure_differences(have[k], want[k], RECORD_REL) == [], (have[k], want[k])

@@ -104,6 +104,12 @@ def _write_margin(args) -> int:
     return 0
 
 
+def _kit_latch(args) -> int:
+    from . import kitlatch
+    print(kitlatch.write(Path(args.out) if args.out else kitlatch.PAGE, jobs=args.jobs))
+    return 0
+
+
 def _kit_inv1(args) -> int:
     from . import kitinv1
     print(kitinv1.write(Path(args.out) if args.out else kitinv1.REPORT, jobs=args.jobs))
@@ -191,6 +197,10 @@ def main(argv: list[str] | None = None) -> int:
     p.add_argument("-o", "--out", help="write the record here (views/<cell>/<cell>.write.md is `ugfab views`')")
     p.add_argument("-j", "--jobs", type=int, default=2)
     p.set_defaults(func=_write_margin)
+    p = sub.add_parser("kit-latch", help="docs/cfg-latch-vs-kit.md: cfg_latch beside the kit's dlxtp_1 on one bench")
+    p.add_argument("-o", "--out", help="page path (default docs/cfg-latch-vs-kit.md)")
+    p.add_argument("-j", "--jobs", type=int, default=2)
+    p.set_defaults(func=_kit_latch)
     p = sub.add_parser("kit-inv1", help="docs/kit-inv1.md: the kit's inv_1 re-simulated beside the published table")
     p.add_argument("-o", "--out", help="report path (default docs/kit-inv1.md)")
     p.add_argument("-j", "--jobs", type=int, default=2)

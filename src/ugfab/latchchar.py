@@ -17,6 +17,11 @@ switches with its partner at the same instant with the same ramp (one event). Q 
 the storage nodes themselves, so the load on one slows the other's edge: as char.py does
 for a cell of several outputs, every output carries the same load in a run (the table's
 index), which is how the latch is used (Q and QB drive the two gates of a pair).
+
+A latch with no data complement and no complement output, such as the kit's
+sky130_fd_sc_hd__dlxtp_1 (ugfab.kitlatch), runs through the same decks: its data pin, if
+it reaches gates only, gets an ideal source like any such input, and every criterion
+reads Q alone.
 """
 from __future__ import annotations
 
@@ -55,7 +60,18 @@ DEGRADE = 0.10
 # Setup passes when Q takes D's new value and crosses 50 % no later than the D -> Q delay
 # with ample setup plus DEGRADE of it, and Q and QB end within RAIL_TOL of their rails.
 # Hold passes when neither Q nor QB leaves its captured rail by more than HOLD_GLITCH x
-# VDD. A pulse of the enable writes when Q and QB end within RAIL_TOL of the new rails.
+# VDD. A pulse of the enable writes on the kit's terms (violation_delay_degrade_pct): Q
+# and QB each cross 50 % no later than their delay from the enable with an ample pulse
+# plus DEGRADE of it, and both end within RAIL_TOL of the new rails. Near the bound at
+# which a pulse merely flips the cell, the pair is left at its balance point when the
+# enable falls and regenerates late, without limit: whether such a write is called done
+# then hangs on when it is judged (at ss_n40C_1v60 one finished 1.45 ns after the enable
+# fell), and a pulse just past that bound is no margin at a hotter or skewed corner. The
+# slow side is the output pulled up by its hvt pfet (QB in a write of 0), so both
+# outputs are bound. Every verdict is taken one time step before the run's end, T_HOLD
+# plus the load's settling after the later of the enable's fall and the latest crossing
+# allowed: passing writes are on their rails well before, and a verdict taken 5 ns later
+# is the same at both ends of every final bracket (docs/liberty.md).
 HOLD_GLITCH = 0.10
 RAIL_TOL = 0.10
 # Every search is a bisection of exactly BISECT_STEPS steps over a bracket that opens
@@ -120,7 +136,8 @@ class LatchResult:
     setup: dict = field(default_factory=dict)    # "rise"/"fall" of D -> [[Search]] (enable x data slew)
     hold: dict = field(default_factory=dict)
     mpw: list = field(default_factory=list)      # Search per enable slew
-    mpw_d0: dict = field(default_factory=dict)   # "rise"/"fall" of Q -> [ns]: enable -> Q with an ample pulse
+    mpw_write: dict = field(default_factory=dict)  # value written "1"/"0" -> [Search per enable slew]
+    mpw_d0: dict = field(default_factory=dict)   # value written "1"/"0" -> [{output: ns}]: enable -> output with an ample pulse
     d0: dict = field(default_factory=dict)       # "rise"/"fall" -> [[ns]]: D -> Q with ample setup
     seconds: float = 0.0
 
@@ -554,55 +571,67 @@ def _constraint_blocks(d: Dut, vdd: float, driven) -> list[str]:
     return L
 
 
+def _mpw_outputs(d: Dut) -> list[tuple[str, str]]:
+    """(output, control-variable suffix) of the pulse-width criterion: Q, and QB if the
+    latch has it (its own enable -> QB arc, the slow side of a write of 0)."""
+    la, _ = _latch(d)
+    return [(la.q, "")] + ([(la.qn, "b")] if la.qn else [])
+
+
 def _mpw_shot(d: Dut, vdd: float, i: int, up: bool, first: bool, tag: str) -> list[str]:
     """One run of a pulse-width search at the 50 %-50 % width $w, leaving the flag ok (the
     pulse writes: Q crosses 50 % no later than $dw + DEGRADE x |$dw| after the enable's
-    50 % rise, and Q and QB end within RAIL_TOL of the new rails). The first run of a
-    search (the ample pulse, the bracket's upper end) measures $dw, the enable -> Q delay
-    with that pulse. Below one ramp the pulse is a triangle (same slopes) that peaks short
-    of VDD; its 50 % rise is at the same instant. The run ends T_HOLD (plus the load's
-    settling) after the later of the enable's fall and the latest crossing allowed."""
+    50 % rise, QB no later than $dwb + DEGRADE x |$dwb|, and both end within RAIL_TOL of
+    the new rails). The first run of a search (the ample pulse, the bracket's upper end)
+    measures $dw and $dwb, the enable -> Q and -> QB delays with that pulse. Below one
+    ramp the pulse is a triangle (same slopes) that peaks short of VDD; its 50 % rise is
+    at the same instant. The run ends T_HOLD (plus the load's settling) after the later of
+    the enable's fall and the latest crossing allowed."""
     la, _ = _latch(d)
-    q, we = node(la.q), node(la.enable)
-    qb = node(la.qn) if la.qn else None
+    we = node(la.enable)
     mid = DELAY_AT * vdd
     Rw, Rp = _ramp(CONSTRAINT_SLEWS[i]), _ramp(PREP_SLEW)
     old, new = (0.0, vdd) if up else (vdd, 0.0)
-    edge = "rise" if up else "fall"
     tD = T_START + Rp + T_HOLD
     tP = tD + Rp + T_HOLD
     tw = tP + Rw / 2                                        # the enable's 50 % rise
-    hi, lo = (1 - RAIL_TOL) * vdd, RAIL_TOL * vdd
-    if up:
-        ok = f"(qx ge {mid:g}) and (qe ge {hi:g})" + (f" and (qbe le {lo:g})" if qb else "")
-    else:
-        ok = f"(qx le {mid:g}) and (qe le {lo:g})" + (f" and (qbe ge {hi:g})" if qb else "")
-    S = ["set dw = 0"] if first else []
+    outs = _mpw_outputs(d)
+    # (node, its edge in the write, the suffix of its control variables)
+    spec = [(node(o), ("rise" if up == (o == la.q) else "fall"), s) for o, s in outs]
+    S = [f"set dw{s} = 0" for _, _, s in spec] if first else []
     S += [f"let a = ($w + {Rw:.6e})/2", f"if a gt {Rw:.6e}", f"let a = {Rw:.6e}", "end",
           f"let fl = $w - {Rw:.6e}", "if fl lt 1e-15", "let fl = 1e-15", "end",
           f"let vpk = {vdd:g}*a/{Rw:.6e}",
-          f"let tx = {tw:.6e} + $dw + {DEGRADE:g}*abs($dw)",
-          f"let tlast = {tP:.6e} + 2*a + fl", "if tx gt tlast", "let tlast = tx", "end"]
+          f"let tlast = {tP:.6e} + 2*a + fl"]
+    for _, _, s in spec:
+        S += [f"let tx{s} = {tw:.6e} + $dw{s} + {DEGRADE:g}*abs($dw{s})",
+              f"if tx{s} gt tlast", f"let tlast = tx{s}", "end"]
     pulse = (_Wave(vdd).edge(T_START, Rp, 0).edge(f"{tP:.6e}", "a", "$&vpk")
              .edge(f"{tP:.6e} + a + fl", "a", 0))
     S += _waves_lines(d, vdd, {la.data: _Wave(old).edge(tD, Rp, new), la.enable: pulse}, "m")
     S += _search_tran("tlast")
-    if first:
-        S += [_meas_delay("dw", we, "rise", 1, q, edge, 1, mid), 'set dw = "$&dw"',
-              f"let tx = {tw:.6e} + $dw + {DEGRADE:g}*abs($dw)"]
-    S += ["if tx gt tsb", "let tx = tsb", "end",
-          f"meas tran qx find v({q}) at=$&tx", f"meas tran qe find v({q}) at=$&tsb"]
-    if qb:
-        S.append(f"meas tran qbe find v({qb}) at=$&tsb")
-    S += [f"let ok = {ok}", f'echo "{tag} $w $&ok $&qx $&qe"']
+    ok = []
+    for n, edge, s in spec:
+        if first:
+            S += [_meas_delay(f"dw{s}", we, "rise", 1, n, edge, 1, mid), f'set dw{s} = "$&dw{s}"',
+                  f"let tx{s} = {tw:.6e} + $dw{s} + {DEGRADE:g}*abs($dw{s})"]
+        S += [f"if tx{s} gt tsb", f"let tx{s} = tsb", "end",
+              f"meas tran x{s} find v({n}) at=$&tx{s}", f"meas tran e{s} find v({n}) at=$&tsb"]
+        if edge == "rise":
+            ok += [f"(x{s} ge {mid:g})", f"(e{s} ge {(1 - RAIL_TOL) * vdd:g})"]
+        else:
+            ok += [f"(x{s} le {mid:g})", f"(e{s} le {RAIL_TOL * vdd:g})"]
+    S += [f"let ok = {' and '.join(ok)}",
+          f'echo "{tag} $w $&ok ' + " ".join(f"$&x{s} $&e{s}" for _, _, s in spec) + '"']
     return S
 
 
 def _mpw_blocks(d: Dut, vdd: float) -> list[str]:
     """Minimum high pulse of the enable, per (enable slew, direction): the ample pulse
-    first (it measures the reference delay and must pass), then no pulse (must fail),
+    first (it measures the reference delays and must pass), then no pulse (must fail),
     then BISECT_STEPS halvings of [0, ample]."""
     n = BISECT_STEPS
+    refs = " ".join(f"$dw{s}" for _, s in _mpw_outputs(d))
     L = [f"alter c{node(o)} = {CONSTRAINT_LOAD * 1e-12:.6e}" for o in d.outputs]
     for (i, sw), up in itertools.product(enumerate(CONSTRAINT_SLEWS), (True, False)):
         tag = f"{i} {int(up)}"
@@ -616,7 +645,7 @@ def _mpw_blocks(d: Dut, vdd: float) -> list[str]:
                        'set lo = "0"', f'set hi = "{W:.6e}"',
                        f"repeat {n}", "let m = ($lo + $hi)/2", 'set w = "$&m"']
         L += shot() + ["if ok", "set hi = $w", "else", "set lo = $w", "end", "destroy all", "end",
-                       f'echo "MPW {tag} $lo $hi $ok0 $ok1 $dw"']
+                       f'echo "MPW {tag} $lo $hi $ok0 $ok1 {refs}"']
     return L
 
 
@@ -720,6 +749,36 @@ def trial_deck(d: Dut, c: _corners.Corner, trials) -> str:
     return "\n".join(L)
 
 
+def pulse_trials(d: Dut, corner: str, rundir: Path, points) -> list[tuple[bool, bool]]:
+    """(writes by the criterion, flips the cell) of each (i, up, w ns) pulse, each after
+    the ample pulse that measures its reference delays: what the pulse-width searches
+    decide, at widths of one's choosing. Flipping is the rail half of the criterion
+    alone: Q and QB end within RAIL_TOL of the new rails, however late they got there."""
+    c = _corners.parse(corner)
+    vdd = c.vdd
+    points = list(points)
+    L = _preamble(d, c, f"ugfab latch pulse-width trials of {d.cell} at {c.name}")
+    L += [f"alter c{node(o)} = {CONSTRAINT_LOAD * 1e-12:.6e}" for o in d.outputs]
+    for k, (i, up, w) in enumerate(points):
+        W = _ramp(CONSTRAINT_SLEWS[i]) + BRACKET_MARGIN * 1e-9
+        L += [f'set w = "{W:.6e}"'] + _mpw_shot(d, vdd, i, up, True, f"PREF {k}") + ["destroy all"]
+        L += [f'set w = "{w * 1e-9:.6e}"'] + _mpw_shot(d, vdd, i, up, False, f"PTRIAL {k}") + ["destroy all"]
+    L += ["quit", ".endc", ".end", ""]
+    out = spicebench.run("\n".join(L), rundir, f"ptrial_{c.name}")
+    la, _ = _latch(d)
+    outs = _mpw_outputs(d)
+    rows = spicebench.records(out, "PTRIAL", 3 + 2 * len(outs), f"ngspice {rundir}/ptrial_{c.name}.log")
+    if len(rows) != len(points):
+        raise UgfabError(f"{rundir}: {len(rows)} of {len(points)} pulse trials came back")
+    res = []
+    for row, (i, up, w) in zip(rows, points):
+        ends = row[4::2]
+        flips = all(abs(e - (vdd if up == (o == la.q) else 0.0)) <= RAIL_TOL * vdd
+                    for (o, _), e in zip(outs, ends))
+        res.append((row[2] > 0.5, flips))
+    return res
+
+
 def trials(d: Dut, corner: str, rundir: Path, points) -> list[tuple[bool, bool]]:
     """(setup passes, hold passes) of each (i, j, up, x ns) run, by trial_deck."""
     c = _corners.parse(corner)
@@ -797,7 +856,7 @@ def simulate(d: Dut, c: _corners.Corner, rundir: Path, slews=LATCH_SLEWS, loads=
     pin_power = _pin_power(d, vdd, out, where, slews, caps) if power else []
     r = LatchResult(d.cell, c, tuple(slews), tuple(loads), groups, caps, [], pin_power, rdrv)
     if constraints:
-        _constraints(r, out, where)
+        _constraints(d, r, out, where)
     if leakage:
         states = leakage_states(d)
         rows = spicebench.records(out, "LEAK", 3, where)
@@ -919,7 +978,7 @@ def _pin_power(d: Dut, vdd: float, out: str, where: str, slews, caps: dict) -> l
     return list(res.values())
 
 
-def _constraints(r: LatchResult, out: str, where: str) -> None:
+def _constraints(d: Dut, r: LatchResult, out: str, where: str) -> None:
     n3 = len(CONSTRAINT_SLEWS)
     for dirn in ("rise", "fall"):
         r.setup[dirn] = [[None] * n3 for _ in range(n3)]
@@ -942,24 +1001,27 @@ def _constraints(r: LatchResult, out: str, where: str) -> None:
         r.setup[dirn][i][j] = Search(-sl * 1e9, (sh - sl) * 1e9)
         r.hold[dirn][i][j] = Search(hh * 1e9, (hh - hl) * 1e9)
         r.d0[dirn][i][j] = d0 * 1e9
-    rows = spicebench.records(out, "MPW", 7, where)
+    outs = [o for o, _ in _mpw_outputs(d)]
+    rows = spicebench.records(out, "MPW", 6 + len(outs), where)
     if len(rows) != 2 * n3:
         raise UgfabError(f"{where}: {len(rows)} of {2 * n3} pulse-width searches came back")
     per = {}
-    for i, up, lo, hi, ok0, ok1, dw in rows:
+    for i, up, lo, hi, ok0, ok1, *refs in rows:
         i = int(i)
         what = f"pulse width at enable slew {CONSTRAINT_SLEWS[i]} ns, writing {int(up)}"
         if not (ok0 < 0.5 and ok1 > 0.5):
             raise UgfabError(f"{where}: {what}: the bracket's ends do not fall on their sides; "
                              "raise BRACKET_MARGIN")
-        # the reference is the delay of a pulse that lasts: Q crosses 50 % before the
-        # enable starts to fall, so a wider pulse would give the same delay
+        # a reference is the delay of a pulse that lasts: the output crosses 50 % before
+        # the enable starts to fall, so a wider pulse would give the same delay
         ample = _ramp(CONSTRAINT_SLEWS[i]) / 2 + BRACKET_MARGIN * 1e-9
-        if not 0 < dw < ample:
-            raise UgfabError(f"{where}: {what}: Q crosses 50 % {dw * 1e9:.4g} ns after the enable's "
-                             f"50 % rise, not before it falls; raise BRACKET_MARGIN")
+        for o, dw in zip(outs, refs):
+            if not 0 < dw < ample:
+                raise UgfabError(f"{where}: {what}: {o} crosses 50 % {dw * 1e9:.4g} ns after the enable's "
+                                 f"50 % rise, not before it falls; raise BRACKET_MARGIN")
         per.setdefault(i, []).append(Search(hi * 1e9, (hi - lo) * 1e9))
-        r.mpw_d0.setdefault("rise" if up else "fall", [None] * n3)[i] = dw * 1e9
+        r.mpw_write.setdefault(str(int(up)), [None] * n3)[i] = per[i][-1]
+        r.mpw_d0.setdefault(str(int(up)), [None] * n3)[i] = {o: dw * 1e9 for o, dw in zip(outs, refs)}
     # the worse of writing 1 over 0 and 0 over 1
     r.mpw = [max(per[i], key=lambda s: s.value) for i in range(n3)]
 
@@ -1074,10 +1136,10 @@ Internal power is in pJ (1 V x 1 pF), leakage at gmin {LEAK_GMIN:g} S.""")
                 w.close()
         if p == la.enable:
             w.open("timing")
-            w.comment(f"the narrowest high pulse of {la.enable} (50 %-50 %) that writes the opposite value: {la.q}\n"
-                      f"crosses 50 % no more than {DEGRADE * 100:g} % later after {la.enable}'s 50 % rise than with an\n"
-                      f"ample pulse, and {la.q}, {la.qn} end within {RAIL_TOL * 100:g} % of their rails; the worse of 0\n"
-                      f"over 1 and 1 over 0; bracket at most {max(s.width for s in r.mpw) * 1e3:.3g} ps")
+            w.comment(f"the narrowest high pulse of {la.enable} (50 %-50 %) that writes the opposite value: {la.q} and\n"
+                      f"{la.qn} each cross 50 % no more than {DEGRADE * 100:g} % later after {la.enable}'s 50 % rise than with\n"
+                      f"an ample pulse, and end within {RAIL_TOL * 100:g} % of their rails; the worse of 0 over 1 and\n"
+                      f"1 over 0; bracket at most {max(s.width for s in r.mpw) * 1e3:.3g} ps")
             w.attr("related_output_pin", la.q, True)
             w.attr("related_pin", la.enable, True)
             w.attr("timing_type", "min_pulse_width")
@@ -1132,7 +1194,8 @@ def record(d: Dut, r: LatchResult) -> dict:
             "constraint_slews": list(CONSTRAINT_SLEWS), "steps": BISECT_STEPS,
             "setup": {k: [[vars(s) for s in row] for row in v] for k, v in r.setup.items()},
             "hold": {k: [[vars(s) for s in row] for row in v] for k, v in r.hold.items()},
-            "d0": r.d0, "mpw": [vars(s) for s in r.mpw], "mpw_d0": r.mpw_d0}
+            "d0": r.d0, "mpw": [vars(s) for s in r.mpw],
+            "mpw_write": {k: [vars(s) for s in v] for k, v in r.mpw_write.items()}, "mpw_d0": r.mpw_d0}
 
 
 def characterise(cell: str, corners: list[str], outdir: Path, jobs: int = 2,

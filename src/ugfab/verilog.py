@@ -9,6 +9,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import boolexpr, char, liberty, spicebench
+from .kit import UgfabError
 from .tech import liberty_path
 
 REF_CORNER = "tt_025C_1v80"
@@ -73,17 +74,18 @@ def write(cell: str, outdir: Path) -> Path:
     return write_verilog(cell, liberty_path(cell, REF_CORNER, outdir), outdir / f"{cell}.v")
 
 
-# Liberty constraint groups of an input pin -> the Verilog timing check and the edge of
-# the related (enable) pin it is taken against
-CHECKS = {"setup_falling": ("$setup", "negedge"), "hold_falling": ("$hold", "negedge"),
-          "setup_rising": ("$setup", "posedge"), "hold_rising": ("$hold", "posedge")}
+# Liberty constraint groups of an input pin -> setup or hold, and the edge of the related
+# (enable) pin it is taken against; a pair becomes one $setuphold per data edge, as the
+# kit's models write it, since only $setuphold takes a negative limit
+CHECKS = {"setup_falling": ("setup", "negedge"), "hold_falling": ("hold", "negedge"),
+          "setup_rising": ("setup", "posedge"), "hold_rising": ("hold", "posedge")}
 EDGE = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
 
 
 def latch_text(d, lib: Path, L) -> str:
     """A latch's model: IQ takes the data pin while the enable is high; Q is IQ, QB its
     inverse. The specify block has the transparent paths (combinational groups), the
-    enable's edge paths (rising_edge), $setup/$hold per data edge against the enable's
+    enable's edge paths (rising_edge), a $setuphold per data edge against the enable's
     closing edge, and $width of the enable's pulse, all read from the Liberty at the
     point nearest char.REF_SLEW / char.REF_LOAD. A timing check that fires sets IQ to x
     (through the notifier) in a simulator that runs them."""
@@ -124,19 +126,24 @@ def latch_text(d, lib: Path, L) -> str:
             else:
                 lines.append(f"        ({rel} {POLARITY[sense]}=> {o}) = ({rise:.3f}, {fall:.3f});")
     for p in ins:
+        limits: dict = {}   # (enable edge, enable, data edge) -> {"setup": ns, "hold": ns}
         for g in c.one("pin", p).all("timing"):
             kind = g.get("timing_type")
             if kind in CHECKS:
-                check, rel_edge = CHECKS[kind]
+                which, rel_edge = CHECKS[kind]
                 for t in g.groups:
-                    if t.kind not in EDGE:
-                        continue
-                    v = _at_constraint(liberty.table(t))
-                    ev = f"{EDGE[t.kind]} {p}"
-                    args = f"{ev}, {rel_edge} {g.get('related_pin')}" if check == "$setup" \
-                        else f"{rel_edge} {g.get('related_pin')}, {ev}"
-                    lines.append(f"        {check}({args}, {v:.3f}, notifier);")
-            elif kind == "min_pulse_width":
+                    if t.kind in EDGE:
+                        key = (rel_edge, g.get("related_pin"), EDGE[t.kind])
+                        limits.setdefault(key, {})[which] = _at_constraint(liberty.table(t))
+        for (rel_edge, rel, edge), v in limits.items():
+            if set(v) != {"setup", "hold"}:
+                raise UgfabError(f"{lib}: pin {p} has {' and '.join(v)} against {rel_edge} {rel} "
+                                 f"for its {edge}, not both")
+            lines.append(f"        $setuphold({rel_edge} {rel}, {edge} {p}, {v['setup']:.3f}, "
+                         f"{v['hold']:.3f}, notifier);")
+        for g in c.one("pin", p).all("timing"):
+            kind = g.get("timing_type")
+            if kind == "min_pulse_width":
                 for t in g.groups:
                     if t.kind in EDGE:
                         v = _at_constraint(liberty.table(t))

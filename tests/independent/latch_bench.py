@@ -16,19 +16,28 @@ each corner runs two processes:
   drivers of the latch's data inputs), leakage (two operating points, LEAK_GMIN and
   LEAK_GMIN_CHECK, each state forced by `.nodeset` and held with the enable low),
   small-signal pin capacitance (`.ac` at AC_FREQ over the pin's DC bias 0..VDD, in the
-  states where the pin moves no output) and one transient of the arc copies: per timing
-  point (slew, load) strictly inside the grid, a copy with the enable high whose D (DB
-  opposite) rises then falls, and two write copies in which the enable rises while D
-  already holds the value Q takes (once per value); the input toggles that move no
-  output; the pin-capacitance ramps (docs: the charge of a 0.1 ns ramp, outputs open);
-  D -> Q with ample setup at the constraint points' data slews, the reference of the
-  setup criterion. Every source's charge per edge is measured for internal power;
+  states where the pin moves no output: D and DB with the enable low, the enable with
+  D = Q) and one transient of the arc copies: per timing point (slew, load) strictly
+  inside the grid, a copy with the enable high whose D (DB opposite) rises then falls,
+  and two write copies in which the enable rises while D already holds the value Q takes
+  (once per value); the input toggles that move no output; the pin-capacitance ramps
+  (docs: the charge of a 0.1 ns ramp, outputs open); D -> Q with ample setup at the
+  constraint points' data slews, the reference of the setup criterion. Every source's
+  charge per edge is measured for internal power.
+  The data pins' capacitance is defined with the enable low (hold), where no output
+  moves: the small-signal C averaged over the pin's bias is the check against the
+  Liberty, and the ramp's charge in the same states must equal it (the cross-check of
+  both measurements). The enable's capacitance is the ramp's charge (its largest state
+  writes the cell, a current no small-signal C sees); its quiet states cross-check it;
 - the constraint deck: setup and hold are not searched but checked as a user checks a
   constraint: D's edge put CONSTRAINT_MARGIN of the Liberty's value inside it must be
   captured cleanly, as far outside must fail the same criterion; a pulse of the enable
-  that much wider than min_pulse_width must write both values, that much narrower must
-  fail to write at least one. The trials come from every text to be checked, planned
-  together, so that damaged copies of a file need no process of their own.
+  that much wider than min_pulse_width must write both values on the kit's terms (Q and
+  QB on their new rails, neither 50 % crossing pushed out by more than DEGRADE against
+  an ample pulse, simulated in the same deck), that much narrower must fail that for at
+  least one value. The trials come from every text to be checked, planned together, so
+  that damaged copies of a file need no process of their own. The check points are
+  grid-cell centres of each table's own index, read from the file.
 
 `simulate` runs them (at most JOBS ngspice processes at once); `check_corner` compares one
 corner's Liberty text with the results and returns a bench.Check per entry compared;
@@ -66,8 +75,12 @@ KIT_MAX_TRANSITION = B.KIT_MAX_TRANSITION
 
 # ---- the criteria of setup, hold and min_pulse_width (the Liberty header and its groups'
 # comments; docs/liberty.md)
-DEGRADE = 0.10            # setup: Q crosses 50 % no later than (1 + DEGRADE) x the ample-setup delay
+DEGRADE = 0.10            # setup: Q crosses 50 % no later than (1 + DEGRADE) x the ample-setup delay;
+                          # pulse width: Q and QB each no later than (1 + DEGRADE) x their delay
+                          # from the enable's 50 % rise with an ample pulse
 RAIL_TOL = 0.10           # setup, pulse width: Q and QB end within this x VDD of the new rails
+PULSE_AMPLE = 1.0         # ns: the ample pulse of the pulse-width reference lasts its ramp plus
+                          # this; both outputs must cross 50 % before the enable starts to fall
 HOLD_GLITCH = 0.10        # hold: neither Q nor QB leaves its captured rail by more than this x VDD
 CONSTRAINT_LOAD = 0.005   # pF on Q and on QB in every constraint run (the header states it)
 # How a constraint is checked: D's edge (or the pulse's width) CONSTRAINT_MARGIN of the
@@ -83,7 +96,7 @@ T0 = 0.1e-9               # s, the first edge
 PREP_SLEW = 0.1           # ns, edges that store a value before the measured ones
 PREP_HOLD = 0.5e-9        # s after a preparatory ramp (only the data pin's own node moves)
 HOLD_BASE = 0.6e-9        # s after a measured ramp, plus R_SETTLE x (load + C_NODE)
-R_SETTLE = 1.0e5          # ohm: > 5 x the hvt pull-up at ss -40 C, the slowest edge
+R_SETTLE = 1.0e5          # ohm: run_session's settle check passes at ss -40 C, the slowest corner
 C_NODE = 3e-15            # F, the storage node's own capacitance, for the settle time only
 SETTLE_TOL = 0.005        # outputs within 0.5 % VDD of a rail before each measured edge
 MAX_STEP = 5e-12          # s: crossings within 0.4 ps of a 1-2 ps step (20 ps: 2.4 ps off)
@@ -309,8 +322,9 @@ class Points:
     timing: tuple             # ((slew ns, load pF), ...): two grid-cell centres
     power: tuple              # the first of them: its load lies in POWER_LOAD_RANGE
     input_power: float        # slew of the toggles that move no output
-    constraint: tuple         # ((enable slew, data slew), ...): two cell centres of the 3 x 3 grid
-    pulse: tuple              # enable slews of min_pulse_width: two cell centres
+    constraint: tuple         # ((enable slew, data slew), ...): two cell centres of the file's
+                              # constraint grid (any size: the index is read, never assumed)
+    pulse: tuple              # enable slews of min_pulse_width: two cell centres of its index
 
 
 def _tables(cg: libread.Group, names: tuple, kind: str | None = None) -> list[libread.Table]:
@@ -325,7 +339,9 @@ def points(lib: libread.Group) -> Points:
     slew and a middling load (also the power point), and the centre of the cell at slow
     slew and small load, where the slow input shapes the edge most and the enable's write
     arc and D's transparent arc differ most (their transitions by ~20 %). Constraints:
-    the centres of the first and of the last cell of the diagonal."""
+    the centres of the first and of the last cell of the diagonal, so that both lie
+    between grid points whatever the index (bilinear interpolation is what a tool uses
+    there, and where a coarse grid misleads it)."""
     cg = lib.one("cell", CELL)
     tabs = _tables(cg, B.TIMING_TABLES, "combinational")
     if not tabs:
@@ -345,11 +361,15 @@ def points(lib: libread.Group) -> Points:
     if not cons or not cons[0].index_2:
         raise BenchError("no two-index setup_falling table")
     ce, cd = cons[0].index_1, cons[0].index_2
+    if len(ce) < 2 or len(cd) < 2:
+        raise BenchError(f"constraint grid {len(ce)} x {len(cd)}: no grid cell")
     cpts = ((gmid(ce[0], ce[1]), gmid(cd[0], cd[1])), (gmid(ce[-2], ce[-1]), gmid(cd[-2], cd[-1])))
     mpw = _tables(cg, ("rise_constraint",), "min_pulse_width")
     if not mpw:
         raise BenchError("no min_pulse_width table")
     m = mpw[0].index_1
+    if len(m) < 2:
+        raise BenchError(f"min_pulse_width index of {len(m)} slews: no grid cell")
     return Points((fast, slow), fast, ipow, cpts, (gmid(m[0], m[1]), gmid(m[-2], m[-1])))
 
 
@@ -375,7 +395,8 @@ def arc_copies(pts: Points) -> tuple:
         cps += [ArcCopy("transparent", s, l), ArcCopy("write", s, l, True), ArcCopy("write", s, l, False)]
     cps += [ArcCopy(k, pts.input_power, REF_LOAD, v) for k in ("quiet_data", "quiet_enable")
             for v in (False, True)]
-    cps += [ArcCopy("transparent", CAP_SLEW, C_OPEN)]
+    # the capacitance ramps: D (DB opposite) with the enable low, either value stored; the
+    # enable with D = Q and writing the opposite value (docs/liberty.md)
     cps += [ArcCopy(k, CAP_SLEW, C_OPEN, v) for k in ("quiet_data", "quiet_enable", "write")
             for v in (False, True)]
     cps += [ArcCopy("transparent", ds, CONSTRAINT_LOAD) for ds in sorted({d for _, d in pts.constraint})]
@@ -742,6 +763,13 @@ def trial_deck(dut: Dut, c: B.Corner, trials: tuple, rdrv) -> str:
             meas += [f".meas tran t{k}_{o.lower()}_end find {z} at={_f(tstop)}",
                      f".meas tran t{k}_{o.lower()}_max max {z} from={_f(start)} to={_f(tstop)}",
                      f".meas tran t{k}_{o.lower()}_min min {z} from={_f(start)} to={_f(tstop)}"]
+        if t.kind == "pulse":
+            # the criterion's delays run from the enable's 50 % rise to each output's 50 %
+            meas.append(f".meas tran t{k}_we50 when v({_n(la.enable, k)})={B.MID * vdd:.6g} rise=1 td={_f(tp)}")
+            for o in la.outputs:
+                rises = t.new if o == la.q else not t.new
+                meas.append(f".meas tran t{k}_{o.lower()}_50 when v({_n(o, k)})={B.MID * vdd:.6g} "
+                            f"{'rise' if rises else 'fall'}=1 td={_f(tp)}")
         if t.kind == "setup":
             meas += [f".meas tran t{k}_d50 when v({src_node(dut, la.data, k, rdrv)})={B.MID * vdd:.6g} "
                      f"cross=1 td={_f(start)}",
@@ -757,6 +785,8 @@ class TrialResult:
     vmax: dict                # output -> max V from the trial's first edge on
     vmin: dict
     delay: float | None       # setup: Q's 50 % crossing after D's source's, ns (None: never)
+    cross: dict = field(default_factory=dict)   # pulse: output -> its 50 % crossing after the
+                                                # enable's 50 % rise, ns (None: never)
 
 
 def run_trials(dut: Dut, c: B.Corner, trials: tuple, rdrv, folder: Path) -> dict[Trial, TrialResult]:
@@ -767,13 +797,20 @@ def run_trials(dut: Dut, c: B.Corner, trials: tuple, rdrv, folder: Path) -> dict
         names = [f"t{k}_{o.lower()}_{x}" for o in la.outputs for x in ("end", "max", "min")]
         if t.kind == "setup":
             names.append(f"t{k}_d50")
+        if t.kind == "pulse":
+            names.append(f"t{k}_we50")
         need(r, names, str(folder))
         delay = None
         if t.kind == "setup" and f"t{k}_q50" in r:
             delay = (r[f"t{k}_q50"] - r[f"t{k}_d50"]) * 1e9
+        cross = {}
+        if t.kind == "pulse":
+            for o in la.outputs:
+                x = r.get(f"t{k}_{o.lower()}_50")
+                cross[o] = None if x is None else (x - r[f"t{k}_we50"]) * 1e9
         out[t] = TrialResult({o: r[f"t{k}_{o.lower()}_end"] for o in la.outputs},
                              {o: r[f"t{k}_{o.lower()}_max"] for o in la.outputs},
-                             {o: r[f"t{k}_{o.lower()}_min"] for o in la.outputs}, delay)
+                             {o: r[f"t{k}_{o.lower()}_min"] for o in la.outputs}, delay, cross)
     return out
 
 
@@ -801,6 +838,39 @@ def hold_passes(la: Latch, t: Trial, res: TrialResult, vdd: float) -> tuple[bool
     return dev <= HOLD_GLITCH * vdd, f"excursion {dev / vdd:.1%}"
 
 
+def ample_width(we_slew: float) -> float:
+    """ns, 50 %-50 %: the reference pulse of the pulse-width criterion."""
+    return ramp_of(we_slew) * 1e9 + PULSE_AMPLE
+
+
+def pulse_reference(la: Latch, t: Trial, res: TrialResult, vdd: float) -> dict[str, float]:
+    """The ample pulse's delays (output -> ns after the enable's 50 % rise). Each output
+    must be written and cross 50 % before the enable starts to fall: then a wider pulse
+    gives the same delays, and they are the pulse that lasts of docs/liberty.md."""
+    falls = t.x - ramp_of(t.we_slew) * 1e9 / 2        # the enable starts to fall, after its 50 % rise
+    bad = [o for o in la.outputs if res.cross.get(o) is None or not 0 < res.cross[o] < falls]
+    if bad or not ends_at(la, res, t.new, vdd):
+        raise BenchError(f"ample pulse {t}: {bad or 'not written'} (crossings {res.cross}, the enable "
+                         f"falls from {falls:.4f} ns): raise PULSE_AMPLE")
+    return dict(res.cross)
+
+
+def pulse_passes(la: Latch, t: Trial, res: TrialResult, ref: dict[str, float], vdd: float) -> tuple[bool, str]:
+    """docs/liberty.md, min_pulse_width: Q and QB each cross 50 % no later than their
+    ample-pulse delay plus DEGRADE of it (from the enable's 50 % rise), and both end
+    within RAIL_TOL of the new rails. A pulse that merely flips the cell, late, fails."""
+    ok, parts = True, []
+    for o in la.outputs:
+        limit = ref[o] + DEGRADE * abs(ref[o])
+        x = res.cross.get(o)
+        on_time = x is not None and x <= limit
+        ok &= on_time
+        parts.append(f"{o} {'never crosses' if x is None else f'{x:.4f}'}"
+                     f"{' LATE' if x is not None and not on_time else ''} (limit {limit:.4f})")
+    ends = ends_at(la, res, t.new, vdd)
+    return ok and ends, f"{t.x:.4f} ns writing {int(t.new)}: " + ", ".join(parts) + ("" if ends else ", not written")
+
+
 # ============================================================================ planning
 
 @dataclass(frozen=True)
@@ -814,6 +884,7 @@ class Plan:
     value: float              # the Liberty's, bilinear, ns
     inside: tuple             # of Trial
     outside: tuple
+    refs: tuple = ()          # min_pulse_width: the ample pulses of the criterion, per value written
 
 
 def margin(v: float) -> float:
@@ -864,7 +935,8 @@ def constraint_plans(lib: libread.Group, la: Latch, pts: Points) -> tuple[list[P
             m = margin(v)
             plans.append(Plan("min_pulse_width", la.enable, "rise_constraint", (s,), v,
                               tuple(Trial.make("pulse", n, s, PREP_SLEW, v + m) for n in (True, False)),
-                              tuple(Trial.make("pulse", n, s, PREP_SLEW, v - m) for n in (True, False))))
+                              tuple(Trial.make("pulse", n, s, PREP_SLEW, v - m) for n in (True, False)),
+                              tuple(Trial.make("pulse", n, s, PREP_SLEW, ample_width(s)) for n in (True, False))))
     return plans, lacks
 
 
@@ -896,7 +968,7 @@ def simulate(dut: Dut, texts: dict[str, list[str]], workdir: Path) -> dict[str, 
         trials = {}
         for lib in libs:
             for p in constraint_plans(lib, dut.latch, pts)[0]:
-                for t in p.inside + p.outside:
+                for t in p.inside + p.outside + p.refs:
                     trials[t] = None
         if trials:
             cs.trials = run_trials(dut, c, tuple(trials), ses.rdrv, workdir / name / "constraints")
@@ -984,8 +1056,9 @@ def ramp_caps(dut: Dut, sims: CornerSims) -> dict[str, dict[str, dict]]:
     for cp, a in sims.session.arcs.items():
         if cp.slew != CAP_SLEW or cp.load != C_OPEN:
             continue
-        name = {"transparent": f"{la.enable}",
-                "quiet_data": f"!{la.enable}&{'' if cp.level else '!'}{la.q}",
+        if cp.kind == "transparent":
+            continue
+        name = {"quiet_data": f"!{la.enable}&{'' if cp.level else '!'}{la.q}",
                 "quiet_enable": f"{la.data}={int(cp.level)}={la.q}",
                 "write": f"{la.data}={int(cp.level)}, {la.q}={int(not cp.level)}"}[cp.kind]
         for w in (1, 2):
@@ -1124,28 +1197,49 @@ def check_corner(text: str, sims: CornerSims, dut: Dut) -> list[B.Check]:
           note="the event's energy is on Q alone (docs/liberty.md); QB has groups too")
 
     # ---- input pins: capacitance, max_transition, internal power of the quiet toggles
+    def ac_name(p, st):
+        d, we, q = st
+        return (f"!{la.enable}&{'' if q else '!'}{la.q}" if p in (la.data, la.data_b)
+                else f"{la.data}={int(d)}={la.q}")
     for p in la.inputs:
         g = groups.get(p)
         if g is None:
             continue
-        rise, fall = max(caps[p]["rise"].values()), max(caps[p]["fall"].values())
-        for attr, mine, per in (("rise_capacitance", rise, caps[p]["rise"]),
-                                ("fall_capacitance", fall, caps[p]["fall"]),
-                                ("capacitance", max(rise, fall), None)):
-            v = g.num(attr)
-            states = per or {**caps[p]["rise"], **caps[p]["fall"]}
-            hi = max(states, key=states.get)
-            C(kind="capacitance", pin=p, entry=attr, sim=mine, lib=v, tol=CAP_REL * mine,
-              ok=v is not None and abs(v - mine) <= CAP_REL * mine,
-              note=f"largest state {hi}; " + ", ".join(f"{k} {x:.4g}" for k, x in states.items()))
+        if p in (la.data, la.data_b):
+            # docs/liberty.md: the hold state (the enable low, either value stored), where the
+            # pin moves no output and its charge is what its node stores: the small-signal C
+            # over its bias, the largest state; the ramp's charge there is the cross-check below
+            per = {ac_name(q, st): c for (q, st), c in ses.ac.items() if q == p}
+            mine = max(per.values())
+            hi = max(per, key=per.get)
+            ramp = ", ".join(f"{k} {x:.4g}" for k, x in {**{f"rise {n}": c for n, c in caps[p]["rise"].items()},
+                                                       **{f"fall {n}": c for n, c in caps[p]["fall"].items()}}.items())
+            for attr in ("rise_capacitance", "fall_capacitance", "capacitance"):
+                v = g.num(attr)
+                C(kind="capacitance", pin=p, entry=attr, sim=mine, lib=v, tol=CAP_REL * mine,
+                  ok=v is not None and abs(v - mine) <= CAP_REL * mine,
+                  note=f"small-signal, largest state {hi}; " + ", ".join(f"{k} {x:.4g}" for k, x in per.items())
+                       + f"; ramp charge {ramp}")
+        else:
+            rise, fall = max(caps[p]["rise"].values()), max(caps[p]["fall"].values())
+            for attr, mine, per in (("rise_capacitance", rise, caps[p]["rise"]),
+                                    ("fall_capacitance", fall, caps[p]["fall"]),
+                                    ("capacitance", max(rise, fall), None)):
+                v = g.num(attr)
+                states = per or {**{f"rise {n}": c for n, c in caps[p]["rise"].items()},
+                                 **{f"fall {n}": c for n, c in caps[p]["fall"].items()}}
+                hi = max(states, key=states.get)
+                C(kind="capacitance", pin=p, entry=attr, sim=mine, lib=v, tol=CAP_REL * mine,
+                  ok=v is not None and abs(v - mine) <= CAP_REL * mine,
+                  note=f"ramp charge, largest state {hi}; " + ", ".join(f"{k} {x:.4g}" for k, x in states.items()))
         mtr = g.num("max_transition")
         C(kind="max_transition", pin=p, entry="max_transition", sim=KIT_MAX_TRANSITION, lib=mtr,
           ok=mtr is not None and abs(mtr - KIT_MAX_TRANSITION) < 1e-9)
-    # the small-signal C where the pin moves no output: the same charge as the ramp's
+    # the cross-check: where the pin moves no output, the small-signal C and the ramp's
+    # charge measure the same thing (the data pins' check above is the one, the enable's
+    # is the other)
     for (p, st), c_ac in ses.ac.items():
-        d, we, q = st
-        name = (f"!{la.enable}&{'' if q else '!'}{la.q}" if p in (la.data, la.data_b)
-                else f"{la.data}={int(d)}={la.q}")
+        name = ac_name(p, st)
         for kind_ in ("rise", "fall"):
             ramp = caps[p][kind_].get(name)
             if ramp is None:
@@ -1212,15 +1306,18 @@ def check_corner(text: str, sims: CornerSims, dut: Dut) -> list[B.Check]:
     for n in lacks:
         C(kind="coverage", entry="constraint", ok=False, note=n)
     for pl in plans:
-        missing = [t for t in pl.inside + pl.outside if t not in sims.trials]
+        missing = [t for t in pl.inside + pl.outside + pl.refs if t not in sims.trials]
         if missing:
             raise BenchError(f"{cn}: trial {missing[0]} not simulated: pass this text to simulate()")
         if pl.kind == "min_pulse_width":
-            win = [ends_at(la, sims.trials[t], t.new, vdd) for t in pl.inside]
-            wout = [ends_at(la, sims.trials[t], t.new, vdd) for t in pl.outside]
-            ok = all(win) and not all(wout)
-            note = (f"{pl.inside[0].x:.4f} ns writes 1/0: {'/'.join('yes' if x else 'no' for x in win)}; "
-                    f"{pl.outside[0].x:.4f} ns: {'/'.join('yes' if x else 'no' for x in wout)}")
+            ref = {t.new: pulse_reference(la, t, sims.trials[t], vdd) for t in pl.refs}
+            win = [pulse_passes(la, t, sims.trials[t], ref[t.new], vdd) for t in pl.inside]
+            wout = [pulse_passes(la, t, sims.trials[t], ref[t.new], vdd) for t in pl.outside]
+            ok = all(x for x, _ in win) and not all(x for x, _ in wout)
+            verdict = ("" if ok else "; optimistic: a value fails inside" if not all(x for x, _ in win)
+                       else "; pessimistic: both values pass outside")
+            note = (f"ample {pl.refs[0].x:.4f} ns; inside: " + "; ".join(n for _, n in win)
+                    + " / outside: " + "; ".join(n for _, n in wout) + verdict)
             C(kind="min_pulse_width", pin=pl.pin, related=la.enable, entry=pl.entry, point=pl.point,
               lib=pl.value, ok=ok, note=note)
             continue
@@ -1240,10 +1337,10 @@ def check_corner(text: str, sims: CornerSims, dut: Dut) -> list[B.Check]:
           ok=pi and not po,
           note=f"D {'rises' if ti.new else 'falls'}; {crit}; inside {ti.x:.4f}: {'pass' if pi else 'FAIL'} "
                f"({ni}); outside {to.x:.4f}: {'pass' if po else 'fail'} ({no}){verdict}")
-    for pin in (la.data, la.data_b):
+    for pin, ttype in ((la.data, "setup_falling"), (la.data_b, "setup_falling"), (la.enable, "min_pulse_width")):
         g = groups.get(pin)
         for tg in (g.sub("timing") if g is not None else []):
-            if tg.attr("timing_type") == "setup_falling":
+            if tg.attr("timing_type") == ttype:
                 v = tg.num("violation_delay_degrade_pct")
                 C(kind="criterion", pin=pin, entry="violation_delay_degrade_pct", sim=100 * DEGRADE, lib=v,
                   ok=v is not None and abs(v - 100 * DEGRADE) < 1e-9)

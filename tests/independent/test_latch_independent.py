@@ -6,7 +6,8 @@ committed text and for every damaged copy below at the same time (their setup, h
 pulse trials differ from the committed file's and join its constraint deck); then
 (a) the committed Liberty of each corner passes every check of latch_bench.check_corner;
 (b) damaged copies, each made here from the committed text, each fail on the entry that
-    was damaged, where the committed text passes that same check;
+    was damaged, where the committed text passes that same check (the gross ones of
+    EVERY_CORNER at every corner of CORNERS);
 (c) nothing of the characteriser is imported.
 """
 from __future__ import annotations
@@ -96,6 +97,13 @@ def d_min_pulse_width_halved(text):
     return _scaled(text, tg, "rise_constraint", 0.5), _on("min_pulse_width", "WE")
 
 
+def d_min_pulse_width_shortened(text):
+    """A fifth off: pulses that still flip the cell but late, which the kit's criterion
+    (the outputs' push-out against an ample pulse) refuses and the rails alone would not."""
+    tg = _timing(text, "WE", "min_pulse_width", "WE")
+    return _scaled(text, tg, "rise_constraint", 0.8), _on("min_pulse_width", "WE")
+
+
 def d_cell_rise_halved(text):
     tg = _timing(text, "Q", "combinational", "D")
     return _scaled(text, tg, "cell_rise", 0.5), _on("timing", "Q", ("cell_rise",), "D")
@@ -128,8 +136,11 @@ def d_capacitance_doubled(text):
 
 DAMAGES = {f.__name__[2:]: f for f in (
     d_setup_halved, d_hold_halved, d_setup_hold_swapped, d_constraint_rise_fall_swapped,
-    d_min_pulse_width_halved, d_cell_rise_halved, d_cell_rise_fall_swapped,
+    d_min_pulse_width_halved, d_min_pulse_width_shortened, d_cell_rise_halved, d_cell_rise_fall_swapped,
     d_write_arc_for_transparent, d_leakage_moved, d_capacitance_doubled)}
+# gross damages, to be shown at every corner: the committed text must pass their checks
+# everywhere (hold: only once the constraint grid is fine enough to interpolate)
+EVERY_CORNER = ("setup_halved", "hold_halved", "min_pulse_width_halved", "capacitance_doubled")
 
 
 # ============================================================================ the run
@@ -161,9 +172,13 @@ def latch_run(kit, tmp_path_factory) -> Run:
     checks = {c: LB.check_corner(texts[c], sims[c], dut) for c in CORNERS}
     rep = work / "report.txt"
     procs = sum(s.processes for s in sims.values())
-    rep.write_text(f"independent latch bench, {CELL}, corners {', '.join(CORNERS)}: {procs} ngspice "
-                   f"processes, extraction and simulation {wall:.1f} s wall\n"
+    rep.write_text(f"independent latch bench, {CELL}, corners {', '.join(CORNERS)}, Liberty from "
+                   f"{LB.VIEWS}: {procs} ngspice processes, extraction and simulation {wall:.1f} s wall ("
+                   + ", ".join(f"{c} {s.seconds:.0f} s, {len(s.trials)} constraint trials" for c, s in sims.items())
+                   + ")\n"
                    + B.report([c for cs in checks.values() for c in cs]) + "\n")
+    # every check with its figures and notes (the summary above gives only the worst)
+    (work / "checks.txt").write_text("\n".join(str(c) for cs in checks.values() for c in cs) + "\n")
     print("\n" + rep.read_text())
     return Run(dut, sims, texts, damaged, checks, wall, rep)
 
@@ -183,6 +198,8 @@ def test_committed_liberty_passes(latch_run, corner):
     assert len(timing) == 2 * 3 * 2 * len(B.TIMING_TABLES), "2 outputs x 3 groups x 2 points x 4 tables"
     assert len([c for c in checks if c.kind in ("setup", "hold")]) == 2 * 2 * 2 * 2, \
         "D and DB x setup and hold x rise and fall x 2 points"
+    assert len([c for c in checks if c.kind == "min_pulse_width"]) == 2, "2 enable slews"
+    assert len([c for c in checks if c.kind == "capacitance"]) == 3 * 3, "3 pins x 3 attributes"
     bad = B.misses(checks)
     assert not bad, f"{corner}: {len(bad)} misses (report {latch_run.report}):\n" + "\n".join(map(str, bad))
 
@@ -195,11 +212,20 @@ def test_points_inside_the_grids(latch_run):
         for s, l in pts.timing:
             assert t.index_1[0] < s < t.index_1[-1] and t.index_2[0] < l < t.index_2[-1]
             assert min(abs(s - x) for x in t.index_1) > 1e-6 and min(abs(l - x) for x in t.index_2) > 1e-9
-        v = L.table(_timing(latch_run.texts[corner], "D", "setup_falling", "WE").sub("rise_constraint")[0])
-        for we, d in pts.constraint:
-            assert v.index_1[0] < we < v.index_1[-1] and v.index_2[0] < d < v.index_2[-1]
+        # constraints: between grid points of every setup and hold table, whatever its index
+        assert len(set(pts.constraint)) == 2
+        for pin in ("D", "DB"):
+            for kind in ("setup_falling", "hold_falling"):
+                for entry in ("rise_constraint", "fall_constraint"):
+                    v = L.table(_timing(latch_run.texts[corner], pin, kind, "WE").sub(entry)[0])
+                    for we, d in pts.constraint:
+                        assert v.index_1[0] < we < v.index_1[-1] and v.index_2[0] < d < v.index_2[-1]
+                        assert min(abs(we - x) for x in v.index_1) > 1e-6
+                        assert min(abs(d - x) for x in v.index_2) > 1e-6
         m = L.table(_timing(latch_run.texts[corner], "WE", "min_pulse_width", "WE").sub("rise_constraint")[0])
-        assert all(m.index_1[0] < s < m.index_1[-1] for s in pts.pulse)
+        assert len(set(pts.pulse)) == 2
+        assert all(m.index_1[0] < s < m.index_1[-1] and min(abs(s - x) for x in m.index_1) > 1e-6
+                   for s in pts.pulse)
         assert cg.one("pin", "Q")
 
 
@@ -233,6 +259,8 @@ def test_damaged_copy_fails(latch_run, damage):
                       "misses of the damaged copy:\n" + "\n".join(map(str, got)))
         shown.append(corner)
     assert shown, f"{damage}: the committed text misses every check of the damaged entry at every corner"
+    if damage in EVERY_CORNER:
+        assert len(shown) == len(CORNERS), f"{damage}: shown only at {shown} of {list(CORNERS)}"
     print(f"\n{damage}: caught at {', '.join(shown)}")
 
 

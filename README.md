@@ -33,6 +33,9 @@ rails 0.48 um wide, the kit's nwell, implant, hvtp and npc edges (`cells/templat
 ```sh
 ugfab stick cells/tgmux2.stk          # GDS and .mag into build/tgmux2/, Magic DRC, KLayout DRC, netgen LVS
 ugfab char tgmux2 --corners ss_n40C_1v60,ss_125C_1v60,ff_n40C_1v95   # Liberty per corner
+ugfab char cfg_latch --corners tt_025C_1v80   # a latch: latch group, setup/hold, min_pulse_width
+ugfab write-margin cfg_latch          # the latch's write at its hardest corner, the feedback-pfet fault, hold and disturb
+ugfab kit-latch                       # docs/cfg-latch-vs-kit.md: cfg_latch beside the kit's dlxtp_1, re-simulated on one bench
 ugfab chain tgmux2                    # STA against SPICE along chains of pass gates: the buffering rule
 ugfab probe --csv views/probe.csv     # the devices in the five model corners and at -40/27/125 C
 ugfab invert tgmux2 --vdd 1.40,1.60,1.80    # cold against hot per arc, edge and supply (--process, --temps, --slew, --load, --csv)
@@ -65,7 +68,11 @@ state with every source counted and gmin too small to matter; pin capacitances; 
 A pass gate's data inputs are characterised behind the output resistance of the kit's
 `inv_1`, measured at each corner, so STA is pessimistic behind any stronger driver; how
 many pass gates may follow one another before a buffer is the cell's chain rule
-(`views/tgmux2/tgmux2.chain.md`, quoted in the datasheet). An independent bench
+(`views/tgmux2/tgmux2.chain.md`, quoted in the datasheet). A latch (cfg_latch) is
+written as the kit writes its dlxtp_1: a `latch` group, transparent and enable arcs,
+`setup_falling` and `hold_falling` of D against WE over both slews and `min_pulse_width`
+on WE, each by bisection with a fixed number of steps to the kit's 10 % push-out
+(docs/liberty.md, "Latches"). An independent bench
 (`tests/independent/`) re-measures every entry type with decks of its own.
 
 ## Sign-off spec
@@ -148,11 +155,12 @@ speeds its rise and slows its fall at every pair, as the article says.
 | the template (pitches, rows, rails, wells, implants) | `cells/template.toml` |
 | the design-rule table, with the kit's rule IDs | `cells/rules.toml` |
 | schematics (hdl21 + kit device names) | `src/ugfab/netlist.py` |
-| committed views: LEF, CDL, Verilog with specify, Liberty per corner, one-page datasheet, chain report, slow/fast corners, cold against hot | `views/<cell>/` (datasheet: `views/<cell>/<cell>.md`) |
+| committed views: LEF, CDL, Verilog with specify, Liberty per corner, one-page datasheet, chain report, slow/fast corners, cold against hot, a latch's write record | `views/<cell>/` (datasheet: `views/<cell>/<cell>.md`) |
 | the device probe record | `views/probe.csv` |
 | what each Liberty entry means | [docs/liberty.md](docs/liberty.md) |
 | the independent Liberty bench | `tests/independent/` |
 | test inputs we write | `tests/cases/`; taken from elsewhere: `tests/fixtures/` |
+| cfg_latch beside the kit's dlxtp_1 on one bench (delay, setup, hold, pulse width, leakage, energy per write) | [docs/cfg-latch-vs-kit.md](docs/cfg-latch-vs-kit.md) |
 | a dense block's router figures: the first pass inside our cells and kit cells, before and after tgmux2's pins were redrawn | [docs/dense-block.md](docs/dense-block.md) |
 
 Outputs (GDS, .mag, extraction, logs, routed results) go to `build/` and are never
@@ -161,15 +169,16 @@ committed.
 ## What CI checks
 
 Per cell: Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid; the test
-asserts its rule categories ran) on tap|cell|tap, on two abutted mirrored rows, and on
-rows shared with kit cells; netgen LVS against the hdl21 schematic; the extracted netlist
+asserts its rule categories ran) on tap|cell|tap, on two abutted mirrored rows, on
+mirrored rows shifted against each other by every whole number of sites, on rows shared
+with kit cells, and cfg_latch beside the tgmux2 it drives; netgen LVS against the hdl21 schematic; the extracted netlist
 simulated at three corners against the Verilog model; LEF pins on their own shapes and
 reachable from a met1 track; committed views equal to regenerated ones (Liberty within
 1 %, a gate shown to fail at 1.2 % for every kind of figure); a KLayout XOR against every
 `sky130_fd_sc_hd` cell in 8 orientations (a copy is similarity >= 0.90 on diff, tap,
-poly, li1 and met1 at once); OpenSTA and an ORFS sky130hd block (8:1 tgmux2 tree with our
-tap as the well tap, buffered as the chain rule says) through Magic DRC, KLayout DRC and
-netgen LVS. Damaged copies (a spacing cut, a contact removed, D0/D1 swapped, a LEF pin
+poly, li1 and met1 at once); OpenSTA and an ORFS sky130hd block (8:1 tgmux2 tree whose
+selects are cfg_latches, with our tap as the well tap, buffered as the chain rule says)
+through Magic DRC, KLayout DRC and netgen LVS. Damaged copies (a spacing cut, a contact removed, D0/D1 swapped, a LEF pin
 moved, a Liberty delay halved) must each be caught.
 
 Liberty: the grid read between its points against simulation at the coarsest cell of
@@ -180,6 +189,17 @@ independent bench (`tests/independent/`) at two points per group and corner for 
 transitions, senses and conditions, by small-signal AC for pin capacitance, per state for
 leakage, and per group for internal power, with damaged Liberty copies that it must
 catch.
+
+The latch: its walk (write each value, hold each while D toggles both ways, follow D
+while transparent) on the extraction at the functional corners; its specify block
+against its Liberty; setup, hold and min_pulse_width by fixed-step bisection, each
+checked at the written value and one step past it; an independent bench that moves D
+10 % inside and outside each constraint and WE's pulse 10 % either side of its minimum,
+with damaged copies (a constraint halved, setup and hold swapped, rise and fall
+swapped); the write at the Liberty's min_pulse_width where the probe says the pfet is
+strongest, at -40 and 125 C, and at every Liberty corner; a layout copy with the
+feedback pfet widened must fail that write; the held bit while D and a driven tgmux2's
+data switch at full rate.
 
 ## Gates
 

@@ -189,16 +189,51 @@ their widths in `latch.json` beside its deck. DB's groups are D's with rise and 
 swapped (DB rising is D falling).
 
 **Minimum pulse width** (`min_pulse_width` on WE, `related_output_pin : "Q"`,
-`rise_constraint` over WE's slew, `constraint_3_0_1`): the narrowest high pulse of WE,
-50 %-50 %, that writes the value Q does not hold, Q and QB ending within `RAIL_TOL` of the
-new rails once the cell has settled after WE falls; the worse of writing 1 over 0 and
-0 over 1. A pulse narrower than its ramp is a triangle with the same slopes, peaking
-below VDD. Bisection as above over [0, ramp + `BRACKET_MARGIN`].
+`rise_constraint` over WE's slew, `constraint_3_0_1`, `violation_delay_degrade_pct : 10`
+as the kit writes it): the narrowest high pulse of WE, 50 %-50 %, that writes the value
+Q does not hold by the kit's criterion, on the same terms as setup:
 
-**Pin capacitance** is the largest of the runs of `latchchar.cap_runs`: D with WE high
-(a write: D's source also charges Q's node and carries the write's crowbar current,
-which makes D's figure several times WE's), D with WE low and either value stored, WE
-with D equal to Q (no output moves) and WE writing the opposite value.
+- Q and QB each cross 50 % no later than dw + `DEGRADE` x |dw| after WE's 50 % rise,
+  where dw is that output's delay from WE with an ample pulse (the bracket's upper end,
+  simulated first in the same session; each output must cross 50 % there before WE starts
+  to fall, else the run fails), and
+- Q and QB end within `RAIL_TOL` of the new rails.
+
+The worse of writing 1 over 0 and 0 over 1. A pulse that merely flips the cell is not
+enough: near that bound the pair is left at its balance point when WE falls and
+regenerates late, without limit, so the verdict would hang on when the write is judged
+(at ss_n40C_1v60 such a write of 0 reached its rails 1.45 ns after WE fell), and a pulse
+just past the flip bound is no margin at a hotter or skewed corner. Both outputs are
+bound because the slow side of a write is the node pulled up by its hvt pfet: Q in a
+write of 1, QB in a write of 0. With both bound, the delay is what decides at every
+corner and slew: the failing end of every final bracket does flip the cell, late.
+
+Each run ends `T_HOLD` plus the load's settling time after the later of WE's fall and
+the latest crossing allowed, and Q and QB are judged one time step before: 1.07 to
+1.37 ns after WE's 50 % fall at the 0.01 ns slew. That is late enough, since every
+passing write has both outputs on their new rails within 0.3 ns of WE's 50 % fall, and
+early enough, since nothing else happens in the run: judging 5 ns later instead gives
+the same verdict at both ends of every final bracket of every Liberty corner. A pulse
+narrower than its ramp is a triangle with the same slopes, peaking below VDD, with its
+50 % rise where a full pulse has it. Bisection as above over [0, ramp + `BRACKET_MARGIN`].
+
+**Pin capacitance.** The charge definition above, with these states (`latchchar.cap_runs`):
+
+- D (and DB, switching with it) with WE **low**, either value stored: the largest of the
+  two. A data input's capacitance is that of the hold state, because that is where D
+  moves in use: a configuration write sets D up before WE rises and changes it after WE
+  falls. An edge of D while WE is high is the transparent D -> Q arc, and its delay
+  already carries what the write loads D with (Q's node and the fight against its
+  pull-up, through the driver's resistance in the bench). Measured with WE high, the
+  charge would count the write itself, Q's node charged through the pass nfet and the
+  fight current against its pull-up, none of it stored on D: 11.4 fF at tt_025C_1v80
+  against 0.6 fF with WE low. That energy is in Q's `internal_power` of the D arc
+  (which takes out only D's own `rise_capacitance` x VDD^2).
+- WE: the largest of WE with D equal to Q (no output moves) and WE writing the opposite
+  value.
+
+The independent bench (`tests/independent/latch_bench.py`) measures the data pins'
+capacitance by small-signal AC with WE low, averaged over the pin's bias from 0 to VDD.
 
 **Internal power.** Q and QB switch in one event; its energy is on Q alone (QB has no
 output `internal_power`), with both loads' 1/2 C V^2 taken out. Q has one group per
@@ -218,3 +253,9 @@ above.
 
 **Limits** as above: `max_capacitance` per output from its groups at the fastest slew
 (Q and QB alike), `max_transition` 1.5 ns on D, DB and WE.
+
+**Other latches.** The same decks take a latch whose data pin has no complement and whose
+output has none (`latchchar._latch`): a data pin that reaches gates only gets an ideal
+source, as any such input, and every criterion above then reads Q alone. The kit's
+`sky130_fd_sc_hd__dlxtp_1` runs through them beside cfg_latch in
+docs/cfg-latch-vs-kit.md (`ugfab.kitlatch`).
