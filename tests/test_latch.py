@@ -52,7 +52,7 @@ def test_model_check_catches_a_wrong_latch(edit, tmp_path):
     bad = tmp_path / "bad.v"
     bad.write_text(text.replace(edit[0], edit[1]))
     rep = functional.check_model(spicebench.logical(CELL), bad, tmp_path)
-    assert rep.failures and "the latch" in rep.failures[0]
+    assert any("the latch" in f for f in rep.failures), rep.failures
 
 
 def test_extracted_latch_follows_its_model(kit, tmp_path):

@@ -8,7 +8,9 @@ corners by ugfab.latchchar:
     and every search's final bracket is within its stated resolution;
 (3) at the corner where the grid is tightest, every grid cell's centre interpolates
     within char.CHECK_REL / CHECK_ABS of a simulation there, and that gate reports a table
-    entry moved just past the limit and not one moved just inside it;
+    entry moved just past the limit and not one moved just inside it; likewise the setup,
+    hold and pulse-width tables at the centre of every grid cell against searches there
+    (latchchar.constraint_within);
 (4) the written criterion is the one applied: a D edge at the written setup (hold) passes
     it, one 10 % of the setup later (one bracket earlier than the hold) fails it; a WE
     pulse at the written width writes both values, and the failing end of each pulse
@@ -31,12 +33,18 @@ from ugfab import char, corners as _corners, kit as _kit, latchchar, liberty, sp
 
 CELL = "cfg_latch"
 CORNERS = ("tt_025C_1v80", "ss_n40C_1v60")
-# the corner where the grid's interpolation is tightest (0.81 of the rule at its worst centre)
+# the corner where the grid's interpolation is tightest (0.81 of the rule at its worst
+# centre); the constraint tables' centres are checked there too
 DENSE_CORNER = "ss_n40C_1v60"
 # a planted table entry is moved to put the interpolation this far past / inside the rule
 PLANT = (1.02, 0.98)
 # setup entries whose criterion is re-run: (enable slew index, D slew index, D rising)
-TRIALS = ((0, 0, True), (1, 2, False), (2, 1, True))
+TRIALS = ((0, 0, True), (3, 6, False), (8, 2, True))
+# grid cells of the setup/hold tables whose centres are searched: the diagonal, where the
+# hold's ridge runs at most corners, and two off it: OFFDIAG
+CONSTRAINT_CELLS = tuple((k, k) for k in range(len(latchchar.CONSTRAINT_SLEWS) - 1)) + OFFDIAG_CELLS
+# the planted constraint entry: hold of D rising at the centre of grid cell (4, 4)
+CONSTRAINT_PLANT = (4, 4)
 # the written setup moved later by this fraction of itself must fail
 SETUP_LATER = 0.10
 # leakage by write-and-hold against .nodeset operating points
@@ -120,13 +128,17 @@ def test_latch_groups_and_kinds(latch, corner):
     assert [g.get("when") for g in _pin(lib, "D").all("internal_power")] == ["!WE&!Q", "!WE&Q"]
     assert [g.get("when") for g in _pin(lib, "WE").all("internal_power")] == ["!D&!Q", "D&Q"]
     assert not _pin(lib, "DB").all("internal_power")
-    # constraints: setup and hold on D and DB against WE's fall, DB's edges swapped
-    n = len(latchchar.CONSTRAINT_SLEWS)
+    # constraints: setup and hold on D and DB against WE's fall, DB's edges swapped; the
+    # templates are named by their sizes, as the kit names its own
+    n, nm = len(latchchar.CONSTRAINT_SLEWS), len(latchchar.MPW_SLEWS)
+    assert latchchar.vio_template() == f"vio_{n}_{n}_1"
+    assert latchchar.mpw_template() == f"constraint_{nm}_0_1"
     for p in ("D", "DB"):
         for kind in ("setup_falling", "hold_falling"):
             t = _timing(_pin(lib, p), "WE", kind)
             assert float(t.get("violation_delay_degrade_pct")) == latchchar.DEGRADE * 100
             for edge in ("rise", "fall"):
+                assert t.one(f"{edge}_constraint").args == [latchchar.vio_template()]
                 tab = liberty.table(t.one(f"{edge}_constraint"))
                 assert tab.index_1 == tab.index_2 == list(latchchar.CONSTRAINT_SLEWS)
                 assert len(tab.values) == n and all(len(r) == n for r in tab.values)
@@ -136,7 +148,8 @@ def test_latch_groups_and_kinds(latch, corner):
     mpw = _timing(_pin(lib, "WE"), "WE", "min_pulse_width")
     assert mpw.get("related_output_pin") == "Q"
     assert float(mpw.get("violation_delay_degrade_pct")) == latchchar.DEGRADE * 100
-    assert liberty.table(mpw.one("rise_constraint")).index_1 == list(latchchar.CONSTRAINT_SLEWS)
+    assert mpw.one("rise_constraint").args == [latchchar.mpw_template()]
+    assert liberty.table(mpw.one("rise_constraint")).index_1 == list(latchchar.MPW_SLEWS)
     # leakage: every consistent state of D, WE and Q, the mean as the cell's
     leaks = {g.get("when"): float(g.get("value")) for g in c.all("leakage_power")}
     assert set(leaks) == {latchchar.when(s) for s in latchchar.leakage_states(d)}
@@ -175,7 +188,8 @@ def test_opensta_reads_it_without_warning(latch, tmp_path):
 def test_constraints_are_physical_and_resolved(latch, corner):
     _d, libs, records, _ = latch
     lib, rec = liberty.read(libs[corner]), records[corner]
-    n = len(latchchar.CONSTRAINT_SLEWS)
+    slews = latchchar.CONSTRAINT_SLEWS
+    n = len(slews)
     assert rec["steps"] == latchchar.BISECT_STEPS
     for edge in ("rise", "fall"):
         setup = _constraint(lib, "D", "setup_falling", edge).values
@@ -187,12 +201,13 @@ def test_constraints_are_physical_and_resolved(latch, corner):
                 assert setup[i][j] + hold[i][j] > 0, (edge, i, j)
                 for kind, table in (("setup", setup), ("hold", hold)):
                     s = rec[kind][edge][i][j]
-                    assert 0 < s["width"] <= latchchar.resolution(i, j), (kind, edge, i, j, s)
+                    assert 0 < s["width"] <= latchchar.resolution(slews[i], slews[j]), (kind, edge, i, j, s)
                     assert table[i][j] == pytest.approx(s["value"], rel=1e-9, abs=1e-9)
     mpw = liberty.table(_timing(_pin(lib, "WE"), "WE", "min_pulse_width").one("rise_constraint"))
+    assert len(mpw.values) == len(latchchar.MPW_SLEWS)
     for i, v in enumerate(r[0] for r in mpw.values):
         assert v > 0
-        assert 0 < rec["mpw"][i]["width"] <= latchchar.resolution(i)
+        assert 0 < rec["mpw"][i]["width"] <= latchchar.resolution(latchchar.MPW_SLEWS[i])
         assert v == pytest.approx(rec["mpw"][i]["value"], rel=1e-9)
         # the worse of the two writes, each judged on both outputs' reference delays
         assert v == pytest.approx(max(rec["mpw_write"][w][i]["value"] for w in ("0", "1")), rel=1e-9)
@@ -234,6 +249,11 @@ def _plant(text: str, out: str, related: str, name: str, i: int, j: int, value: 
     grp = text.index("timing () {", text.index(f'pin ("{out}")'))
     while f'related_pin : "{related}";' not in text[grp:text.find("timing () {", grp + 1)]:
         grp = text.index("timing () {", grp + 1)
+    return _plant_at(text, grp, name, i, j, value)
+
+
+def _plant_at(text: str, grp: int, name: str, i: int, j: int, value: float) -> str:
+    """The Liberty text with entry [i][j] of the first table `name` after position grp set."""
     tab = text.index(f"{name} (", grp)
     start = text.index("values(", tab)
     end = text.index(");", start)
@@ -266,11 +286,64 @@ def test_interpolation_gate_fails_just_past_the_rule(latch, centres, tmp_path):
             assert got == [], got
 
 
+@pytest.fixture(scope="module")
+def constraint_centres(latch):
+    """Setup and hold at the centres of CONSTRAINT_CELLS, the pulse width at the centre of
+    every cell of its own table, at DENSE_CORNER: two sessions at once."""
+    d, _libs, _records, work = latch
+    slews, _ = char.cell_centres(latchchar.CONSTRAINT_SLEWS, ())
+    mpw, _ = char.cell_centres(latchchar.MPW_SLEWS, ())
+    return latchchar.resimulate_constraints(CELL, DENSE_CORNER, work, slews, mpw, pex=d.pex, jobs=2,
+                                            cells=CONSTRAINT_CELLS)
+
+
+def test_constraint_cell_centres_interpolate(latch, constraint_centres):
+    d, libs, _records, _ = latch
+    r = constraint_centres
+    assert len(r.constraint_slews) == len(r.data_slews) == len(latchchar.CONSTRAINT_SLEWS) - 1
+    assert len(r.mpw) == len(latchchar.MPW_SLEWS) - 1
+    for tab in (r.setup, r.hold):
+        assert set(tab) == {"rise", "fall"}
+        for rows in tab.values():
+            searched = {(i, j) for i, row in enumerate(rows) for j, s in enumerate(row) if s is not None}
+            assert searched == set(CONSTRAINT_CELLS)
+    assert latchchar.constraint_misses(libs[DENSE_CORNER], d, r) == []
+
+
+def test_constraint_gate_fails_just_past_the_rule(latch, constraint_centres, tmp_path):
+    d, libs, _records, _ = latch
+    lib = libs[DENSE_CORNER]
+    text = lib.read_text()
+    r = constraint_centres
+    i, j = CONSTRAINT_PLANT
+    sw, sd = r.constraint_slews[i], r.data_slews[j]
+    sim = r.hold["rise"][i][j]
+    tab = _constraint(liberty.read(lib), "D", "hold_falling", "rise")
+    lut = tab.at(sw, sd)
+    tol = max(latchchar.CONSTRAINT_REL * abs(sim.value), sim.width)
+    # r reduced to that one search
+    point = latchchar.LatchResult(r.cell, r.corner, (), (), [], {}, [], [], {}, (sw,), (sd,), (),
+                                  hold={"rise": [[sim]]})
+    grp = text.index("timing_type : hold_falling;", text.index('pin ("D")'))
+    for k, factor in enumerate(PLANT):
+        for sign in (1, -1):
+            # at a cell's centre each of its four entries weighs a quarter
+            entry = tab.values[i][j] + 4 * (sim.value + sign * factor * tol - lut)
+            p = tmp_path / f"planted{k}{sign}.lib"
+            p.write_text(_plant_at(text, grp, "rise_constraint", i, j, entry))
+            got = latchchar.constraint_misses(p, d, point)
+            if factor > 1:
+                assert len(got) == 1 and "hold_falling rise" in got[0], (sign, got)
+            else:
+                assert got == [], (sign, got)
+
+
 # ----------------------------------------------------------------------------- (4)
 
 def test_the_written_criterion_is_the_applied_one(latch, tmp_path):
     d, libs, records, _ = latch
     lib, rec = liberty.read(libs[DENSE_CORNER]), records[DENSE_CORNER]
+    slews = latchchar.CONSTRAINT_SLEWS
     points = []
     for i, j, up in TRIALS:
         edge = "rise" if up else "fall"
@@ -279,7 +352,8 @@ def test_the_written_criterion_is_the_applied_one(latch, tmp_path):
         hw = rec["hold"][edge][i][j]["width"]
         # the step is wider than the search's bracket, so the verdict is not the search's noise
         assert SETUP_LATER * s > rec["setup"][edge][i][j]["width"]
-        points += [(i, j, up, -s), (i, j, up, -s * (1 - SETUP_LATER)), (i, j, up, h), (i, j, up, h - hw)]
+        sw, sd = slews[i], slews[j]
+        points += [(sw, sd, up, -s), (sw, sd, up, -s * (1 - SETUP_LATER)), (sw, sd, up, h), (sw, sd, up, h - hw)]
     got = latchchar.trials(d, DENSE_CORNER, tmp_path, points)
     for k in range(len(TRIALS)):
         (sp_at, _), (sp_later, _), (_, hp_at), (_, hp_earlier) = got[4 * k:4 * k + 4]
@@ -293,10 +367,10 @@ def test_the_written_pulse_width_criterion_is_the_applied_one(latch, tmp_path):
     written = [r[0] for r in liberty.table(_timing(_pin(lib, "WE"), "WE", "min_pulse_width")
                                            .one("rise_constraint")).values]
     points = []
-    for i in range(len(latchchar.CONSTRAINT_SLEWS)):
+    for i, sw in enumerate(latchchar.MPW_SLEWS):
         for w in ("1", "0"):
             s = rec["mpw_write"][w][i]
-            points += [(i, w == "1", written[i]), (i, w == "1", s["value"] - s["width"])]
+            points += [(sw, w == "1", written[i]), (sw, w == "1", s["value"] - s["width"])]
     got = latchchar.pulse_trials(d, DENSE_CORNER, tmp_path, points)
     for k in range(0, len(points), 2):
         (at_ok, _), (narrow_ok, narrow_flips) = got[k], got[k + 1]

@@ -285,12 +285,14 @@ def latch_text(cell: str, st: stick.Stick, libdir: Path) -> str:
            for c, cl in cells.items()}
     out.append(_row(f"{lt.enable} min_pulse_width (high)", [_ps(_constraint(g, "rise_constraint")) for g in mpw.values()]))
     out += ["", f"## Energy per transition at {slew:g} ns and {load * 1000:g} fF (fJ, internal power)", "",
-            head.replace("| |", "| arc, edge |", 1), rule_line]
-    for o, t in gs:
-        for kind in liberty.POWER_TABLES:
-            vals = [f"{liberty.power_tables(lib, cell, o, t.get('related_pin'), t.get('when'))[kind].at(slew, load) * 1000:.2f}"
-                    for lib in libs.values()]
-            out.append(_row(f"{group_label(t, o)} {kind.split('_')[0]}", vals))
+            f"`{lt.q}` and `{lt.qn}` switch in one event, whose energy is on `{lt.q}` "
+            f"(docs/liberty.md, Latches).", "", head.replace("| |", "| arc, edge |", 1), rule_line]
+    for o in outs:
+        for g in liberty.cell(ref, cell).one("pin", o).all("internal_power"):
+            for kind in liberty.POWER_TABLES:
+                vals = [f"{liberty.power_tables(lib, cell, o, g.get('related_pin'), g.get('when'))[kind].at(slew, load) * 1000:.2f}"
+                        for lib in libs.values()]
+                out.append(_row(f"{group_label(g, o)} {kind.split('_')[0]}", vals))
     out += [""] + slow_fast_section(cell, libdir)
     out += write_section(cell, libdir)
     out += ["## Leakage (pW)", "", "Per stored state, at gmin low enough not to matter (docs/liberty.md).", "",

@@ -52,9 +52,29 @@ from .spicebench import Dut, node
 LATCH_SLEWS = (0.01, 0.05, REF_SLEW, 0.3, 0.7, MAX_TRANSITION)
 LATCH_LOADS = (0.0005, REF_LOAD, 0.015, 0.05, 0.15)
 
-# setup, hold and minimum pulse width: the kit's vio_3_3_1 / constraint_3_0_1 index
-# (enable slew x data slew), with its violation_delay_degrade_pct
-CONSTRAINT_SLEWS = (0.01, 0.5, MAX_TRANSITION)
+# Setup, hold and minimum pulse width, with the kit's violation_delay_degrade_pct. Setup
+# and hold are tables over enable slew x data slew, CONSTRAINT_SLEWS (ns) on both axes, the
+# only copy (vio_9_9_1); the pulse width over the enable slew, MPW_SLEWS (constraint_4_0_1).
+# Rule: at the centre of every grid cell, bilinear interpolation of each table lies within
+# CONSTRAINT_REL of a search run there, or within that search's final bracket if it is
+# wider (constraint_within). A search places the boundary at most one bracket (0.5 to
+# 1.7 ps, BISECT_STEPS) on the safe side, so a table that keeps this rule is within 10 %
+# (at least 4 ps) of the true boundary at every centre: moving D 10 % inside the table's
+# value passes the criterion and 10 % outside fails it, with 0.88 of that margin used at
+# the worst centre. Hold sets the index: it follows D's slew up to a ridge where D's
+# slew is about WE's (half of it at ss_125C_1v60), and barely beyond, and the ridge runs
+# through the diagonal cells, where bilinear interpolation cuts across it (6.4 % at
+# tt_025C_1v80 in a cell spanning 1.9x); at ff_n40C_1v95 and ss_n40C_1v60 a slow D's hold
+# moves by a quarter between WE slews of 0.01 and 0.02 ns. On searches at every centre of
+# tt_025C_1v80, ff_n40C_1v95, ss_n40C_1v60 and ss_125C_1v60, the kit's (0.01, 0.5, 1.5)
+# misses the rule by KIT3x, 7 points (0.01, 0.035, 0.08, 0.18, 0.4, 0.8, 1.5) by 1.5x and
+# 8 (0.01, 0.03, 0.06, 0.12, 0.25, 0.45, 0.8, 1.5) by 1.3x, while these 9 keep every
+# centre of all seven corners within WORST9 of it (tests/test_latch_liberty.py checks the
+# centres at ss_n40C_1v60). The pulse width is smooth in the enable slew: 4 points keep it
+# within WORSTM. 0.01 ns is the fastest slew of the arcs' grid, 1.5 ns MAX_TRANSITION.
+CONSTRAINT_SLEWS = (0.01, 0.02, 0.04, 0.07, 0.11, 0.17, 0.27, 0.42, 0.65, 1.0, MAX_TRANSITION)
+MPW_SLEWS = (0.01, 0.05, 0.3, MAX_TRANSITION)
+CONSTRAINT_REL = 0.07
 CONSTRAINT_LOAD = REF_LOAD              # pF on Q and on QB in every constraint run
 DEGRADE = 0.10
 # Setup passes when Q takes D's new value and crosses 50 % no later than the D -> Q delay
@@ -77,8 +97,11 @@ RAIL_TOL = 0.10
 # Every search is a bisection of exactly BISECT_STEPS steps over a bracket that opens
 # BRACKET_MARGIN (ns) beyond the two ramps on either side of the enable's 50 % fall (setup
 # and hold), or from zero to one enable ramp plus BRACKET_MARGIN (pulse width); both ends
-# are simulated first and must fall on their sides. The final bracket is the resolution.
-BISECT_STEPS = 9
+# are simulated first and must fall on their sides. The final bracket is the resolution:
+# 2 x 1.02 ns / 2^12 = 0.5 ps at the fastest slews, 1.7 ps at the slowest, fine enough for
+# CONSTRAINT_REL's margin at every centre (hold near 44 ps at tt_025C_1v80 is the
+# tightest; 11 steps would overrun it there).
+BISECT_STEPS = 13
 BRACKET_MARGIN = 1.0
 # Maximum time step of a search run (s). Each run starts at its first edge and stops once
 # the cell has settled, so its cost is its length over this step; at tt_025C_1v80, 10 ps
@@ -133,6 +156,9 @@ class LatchResult:
     leakage: list             # (when, nW)
     pin_power: list           # char.PinPower with its `when` as state
     drivers: dict             # data input -> driver (pull-up, pull-down) resistance (ohm)
+    constraint_slews: tuple = ()                 # enable slews of the setup/hold searches (ns)
+    data_slews: tuple = ()                       # data slews of the setup/hold searches (ns)
+    mpw_slews: tuple = ()                        # enable slews of the pulse-width searches (ns)
     setup: dict = field(default_factory=dict)    # "rise"/"fall" of D -> [[Search]] (enable x data slew)
     hold: dict = field(default_factory=dict)
     mpw: list = field(default_factory=list)      # Search per enable slew
@@ -457,8 +483,9 @@ class _Window:
     Rd: float
 
 
-def _window(i: int, j: int) -> _Window:
-    Rw, Rd = _ramp(CONSTRAINT_SLEWS[i]), _ramp(CONSTRAINT_SLEWS[j])
+def _window(sw: float, sd: float) -> _Window:
+    """The bracket at enable slew sw and data slew sd (ns)."""
+    Rw, Rd = _ramp(sw), _ramp(sd)
     return _Window(BRACKET_MARGIN * 1e-9 + (Rw + Rd) / 2, Rw, Rd)
 
 
@@ -470,7 +497,7 @@ def _search_tran(last: str) -> list[str]:
             "tran $&tstep $&tstop"]
 
 
-def _setup_shot(d: Dut, vdd: float, driven, i: int, j: int, up: bool, first: bool, tag: str) -> list[str]:
+def _setup_shot(d: Dut, vdd: float, driven, sw: float, sd: float, up: bool, first: bool, tag: str) -> list[str]:
     """One run of a setup/hold point at offset $x, leaving the flags sp (setup passes:
     Q takes the new value, crossing 50 % no later than $d0 + DEGRADE x |$d0| after D's
     50 % crossing, and Q and QB end within RAIL_TOL of the new rails) and hp (hold
@@ -482,7 +509,7 @@ def _setup_shot(d: Dut, vdd: float, driven, i: int, j: int, up: bool, first: boo
     mid = DELAY_AT * vdd
     q, p = node(la.q), char.src(d, la.data, driven)
     qb = node(la.qn) if la.qn else None
-    g = _window(i, j)
+    g = _window(sw, sd)
     old, new = (0.0, vdd) if up else (vdd, 0.0)
     edge = "rise" if up else "fall"
     hi, lo = (1 - RAIL_TOL) * vdd, RAIL_TOL * vdd
@@ -523,19 +550,22 @@ def _setup_shot(d: Dut, vdd: float, driven, i: int, j: int, up: bool, first: boo
     return S
 
 
-def _constraint_blocks(d: Dut, vdd: float, driven) -> list[str]:
+def _constraint_blocks(d: Dut, vdd: float, driven, we_slews, data_slews, cells=None) -> list[str]:
     """Setup and hold of D against the enable's fall, per (enable slew, D slew, D's
     direction): the two ends of the bracket first, then one search shared by setup and
     hold until a step passes neither (it then lies between the two bounds), then each
-    bound alone: BISECT_STEPS halvings of each bracket."""
+    bound alone: BISECT_STEPS halvings of each bracket. `cells`, if given, are the (i, j)
+    of we_slews x data_slews to search, else every one."""
     n = BISECT_STEPS
     L = [f"alter c{node(o)} = {CONSTRAINT_LOAD * 1e-12:.6e}" for o in d.outputs]
-    for i, j, up in itertools.product(range(len(CONSTRAINT_SLEWS)), range(len(CONSTRAINT_SLEWS)), (True, False)):
+    for (i, sw), (j, sd), up in itertools.product(enumerate(we_slews), enumerate(data_slews), (True, False)):
+        if cells is not None and (i, j) not in cells:
+            continue
         tag = f"{i} {j} {int(up)}"
-        B = _window(i, j).B
+        B = _window(sw, sd).B
 
         def shot(first=False):
-            return _setup_shot(d, vdd, driven, i, j, up, first, f"SHOT {tag}")
+            return _setup_shot(d, vdd, driven, sw, sd, up, first, f"SHOT {tag}")
 
         L += [f'set x = "{-B:.6e}"'] + shot(True)
         L += ['set sp0 = "$&sp"', 'set hp0 = "$&hp"', "destroy all", f'set x = "{B:.6e}"'] + shot()
@@ -578,7 +608,7 @@ def _mpw_outputs(d: Dut) -> list[tuple[str, str]]:
     return [(la.q, "")] + ([(la.qn, "b")] if la.qn else [])
 
 
-def _mpw_shot(d: Dut, vdd: float, i: int, up: bool, first: bool, tag: str) -> list[str]:
+def _mpw_shot(d: Dut, vdd: float, sw: float, up: bool, first: bool, tag: str) -> list[str]:
     """One run of a pulse-width search at the 50 %-50 % width $w, leaving the flag ok (the
     pulse writes: Q crosses 50 % no later than $dw + DEGRADE x |$dw| after the enable's
     50 % rise, QB no later than $dwb + DEGRADE x |$dwb|, and both end within RAIL_TOL of
@@ -590,7 +620,7 @@ def _mpw_shot(d: Dut, vdd: float, i: int, up: bool, first: bool, tag: str) -> li
     la, _ = _latch(d)
     we = node(la.enable)
     mid = DELAY_AT * vdd
-    Rw, Rp = _ramp(CONSTRAINT_SLEWS[i]), _ramp(PREP_SLEW)
+    Rw, Rp = _ramp(sw), _ramp(PREP_SLEW)
     old, new = (0.0, vdd) if up else (vdd, 0.0)
     tD = T_START + Rp + T_HOLD
     tP = tD + Rp + T_HOLD
@@ -626,19 +656,19 @@ def _mpw_shot(d: Dut, vdd: float, i: int, up: bool, first: bool, tag: str) -> li
     return S
 
 
-def _mpw_blocks(d: Dut, vdd: float) -> list[str]:
+def _mpw_blocks(d: Dut, vdd: float, slews) -> list[str]:
     """Minimum high pulse of the enable, per (enable slew, direction): the ample pulse
     first (it measures the reference delays and must pass), then no pulse (must fail),
     then BISECT_STEPS halvings of [0, ample]."""
     n = BISECT_STEPS
     refs = " ".join(f"$dw{s}" for _, s in _mpw_outputs(d))
     L = [f"alter c{node(o)} = {CONSTRAINT_LOAD * 1e-12:.6e}" for o in d.outputs]
-    for (i, sw), up in itertools.product(enumerate(CONSTRAINT_SLEWS), (True, False)):
+    for (i, sw), up in itertools.product(enumerate(slews), (True, False)):
         tag = f"{i} {int(up)}"
         W = _ramp(sw) + BRACKET_MARGIN * 1e-9
 
         def shot(first=False) -> list[str]:
-            return _mpw_shot(d, vdd, i, up, first, f"MSHOT {tag}")
+            return _mpw_shot(d, vdd, sw, up, first, f"MSHOT {tag}")
 
         L += [f'set w = "{W:.6e}"'] + shot(True) + ['set ok1 = "$&ok"', "destroy all", 'set w = "0"']
         L += shot() + ['set ok0 = "$&ok"', "destroy all",
@@ -714,7 +744,12 @@ def nodeset_leakage(d: Dut, corner: str, rundir: Path, q: bool, gmin: float = LE
 
 def deck(d: Dut, c: _corners.Corner, slews=LATCH_SLEWS, loads=LATCH_LOADS, arcs: bool = True,
          power: bool = True, constraints: bool = True, leakage: bool = True,
-         leak_gmin: float = LEAK_GMIN) -> str:
+         leak_gmin: float = LEAK_GMIN, constraint_slews=CONSTRAINT_SLEWS, data_slews=None,
+         mpw_slews=MPW_SLEWS, constraint_cells=None) -> str:
+    """One corner's session. The setup/hold searches run over enable slews
+    `constraint_slews` x data slews `data_slews` (by default the same), or only at the
+    (i, j) of `constraint_cells` if given; the pulse-width searches over `mpw_slews` (none
+    if empty)."""
     vdd = c.vdd
     driven = char.data_inputs(d)
     srcs = char.charge_sources(d, vdd)
@@ -725,8 +760,9 @@ def deck(d: Dut, c: _corners.Corner, slews=LATCH_SLEWS, loads=LATCH_LOADS, arcs:
         L += _cap_shots(d, vdd)
         L += _quiet_shots(d, vdd, slews, srcs)
     if constraints:
-        L += _constraint_blocks(d, vdd, driven)
-        L += _mpw_blocks(d, vdd)
+        L += _constraint_blocks(d, vdd, driven, constraint_slews,
+                                constraint_slews if data_slews is None else data_slews, constraint_cells)
+        L += _mpw_blocks(d, vdd, mpw_slews)
     if leakage:
         L += _leak_lines(d, vdd, leak_gmin)
     L += ["quit", ".endc", ".end", ""]
@@ -734,23 +770,24 @@ def deck(d: Dut, c: _corners.Corner, slews=LATCH_SLEWS, loads=LATCH_LOADS, arcs:
 
 
 def trial_deck(d: Dut, c: _corners.Corner, trials) -> str:
-    """Single setup/hold runs at given offsets (i, j, up, x in ns: D's 50 % crossing
-    minus the enable's 50 % fall), each after the ample-setup run that measures its
-    reference delay: what the searches decide, at points of one's choosing."""
+    """Single setup/hold runs at given offsets (enable slew, data slew, up, x; all in ns,
+    x D's 50 % crossing minus the enable's 50 % fall), each after the ample-setup run
+    that measures its reference delay: what the searches decide, at points of one's
+    choosing (table points or not)."""
     vdd = c.vdd
     driven = char.data_inputs(d)
     L = _preamble(d, c, f"ugfab latch setup/hold trials of {d.cell} at {c.name}")
     L += [f"alter c{node(o)} = {CONSTRAINT_LOAD * 1e-12:.6e}" for o in d.outputs]
-    for k, (i, j, up, x) in enumerate(trials):
-        L += [f'set x = "{-_window(i, j).B:.6e}"']
-        L += _setup_shot(d, vdd, driven, i, j, up, True, f"REF {k}") + ["destroy all", f'set x = "{x * 1e-9:.6e}"']
-        L += _setup_shot(d, vdd, driven, i, j, up, False, f"TRIAL {k}") + ["destroy all"]
+    for k, (sw, sd, up, x) in enumerate(trials):
+        L += [f'set x = "{-_window(sw, sd).B:.6e}"']
+        L += _setup_shot(d, vdd, driven, sw, sd, up, True, f"REF {k}") + ["destroy all", f'set x = "{x * 1e-9:.6e}"']
+        L += _setup_shot(d, vdd, driven, sw, sd, up, False, f"TRIAL {k}") + ["destroy all"]
     L += ["quit", ".endc", ".end", ""]
     return "\n".join(L)
 
 
 def pulse_trials(d: Dut, corner: str, rundir: Path, points) -> list[tuple[bool, bool]]:
-    """(writes by the criterion, flips the cell) of each (i, up, w ns) pulse, each after
+    """(writes by the criterion, flips the cell) of each (enable slew ns, up, w ns) pulse, each after
     the ample pulse that measures its reference delays: what the pulse-width searches
     decide, at widths of one's choosing. Flipping is the rail half of the criterion
     alone: Q and QB end within RAIL_TOL of the new rails, however late they got there."""
@@ -759,10 +796,10 @@ def pulse_trials(d: Dut, corner: str, rundir: Path, points) -> list[tuple[bool, 
     points = list(points)
     L = _preamble(d, c, f"ugfab latch pulse-width trials of {d.cell} at {c.name}")
     L += [f"alter c{node(o)} = {CONSTRAINT_LOAD * 1e-12:.6e}" for o in d.outputs]
-    for k, (i, up, w) in enumerate(points):
-        W = _ramp(CONSTRAINT_SLEWS[i]) + BRACKET_MARGIN * 1e-9
-        L += [f'set w = "{W:.6e}"'] + _mpw_shot(d, vdd, i, up, True, f"PREF {k}") + ["destroy all"]
-        L += [f'set w = "{w * 1e-9:.6e}"'] + _mpw_shot(d, vdd, i, up, False, f"PTRIAL {k}") + ["destroy all"]
+    for k, (sw, up, w) in enumerate(points):
+        W = _ramp(sw) + BRACKET_MARGIN * 1e-9
+        L += [f'set w = "{W:.6e}"'] + _mpw_shot(d, vdd, sw, up, True, f"PREF {k}") + ["destroy all"]
+        L += [f'set w = "{w * 1e-9:.6e}"'] + _mpw_shot(d, vdd, sw, up, False, f"PTRIAL {k}") + ["destroy all"]
     L += ["quit", ".endc", ".end", ""]
     out = spicebench.run("\n".join(L), rundir, f"ptrial_{c.name}")
     la, _ = _latch(d)
@@ -771,7 +808,7 @@ def pulse_trials(d: Dut, corner: str, rundir: Path, points) -> list[tuple[bool, 
     if len(rows) != len(points):
         raise UgfabError(f"{rundir}: {len(rows)} of {len(points)} pulse trials came back")
     res = []
-    for row, (i, up, w) in zip(rows, points):
+    for row, (_sw, up, _w) in zip(rows, points):
         ends = row[4::2]
         flips = all(abs(e - (vdd if up == (o == la.q) else 0.0)) <= RAIL_TOL * vdd
                     for (o, _), e in zip(outs, ends))
@@ -780,7 +817,8 @@ def pulse_trials(d: Dut, corner: str, rundir: Path, points) -> list[tuple[bool, 
 
 
 def trials(d: Dut, corner: str, rundir: Path, points) -> list[tuple[bool, bool]]:
-    """(setup passes, hold passes) of each (i, j, up, x ns) run, by trial_deck."""
+    """(setup passes, hold passes) of each (enable slew, data slew, up, x) run (ns), by
+    trial_deck."""
     c = _corners.parse(corner)
     points = list(points)
     out = spicebench.run(trial_deck(d, c, points), rundir, f"trial_{c.name}")
@@ -835,14 +873,20 @@ def _after(d: Dut, data: bool, enable: bool) -> dict:
 
 def simulate(d: Dut, c: _corners.Corner, rundir: Path, slews=LATCH_SLEWS, loads=LATCH_LOADS,
              arcs: bool = True, power: bool = True, constraints: bool = True,
-             leakage: bool = True, leak_gmin: float = LEAK_GMIN) -> LatchResult:
+             leakage: bool = True, leak_gmin: float = LEAK_GMIN, constraint_slews=CONSTRAINT_SLEWS,
+             data_slews=None, mpw_slews=MPW_SLEWS, constraint_cells=None) -> LatchResult:
     """One corner in one ngspice session. Internal power needs the capacitances, which
-    `power` measures."""
+    `power` measures. The constraint searches run at the slews of `deck`; entries of
+    cells not in `constraint_cells` (if given) are None."""
     t0 = time.monotonic()
     la, _ = _latch(d)
     vdd = c.vdd
     driven = char.data_inputs(d)
-    out = spicebench.run(deck(d, c, slews, loads, arcs, power, constraints, leakage, leak_gmin),
+    constraint_slews = tuple(constraint_slews)
+    data_slews = constraint_slews if data_slews is None else tuple(data_slews)
+    cells = None if constraint_cells is None else sorted(set(constraint_cells))
+    out = spicebench.run(deck(d, c, slews, loads, arcs, power, constraints, leakage, leak_gmin,
+                              constraint_slews, data_slews, tuple(mpw_slews), cells),
                          rundir, f"latch_{c.name}")
     where = f"ngspice {rundir}/latch_{c.name}.log"
     rdrv = {}
@@ -856,7 +900,8 @@ def simulate(d: Dut, c: _corners.Corner, rundir: Path, slews=LATCH_SLEWS, loads=
     pin_power = _pin_power(d, vdd, out, where, slews, caps) if power else []
     r = LatchResult(d.cell, c, tuple(slews), tuple(loads), groups, caps, [], pin_power, rdrv)
     if constraints:
-        _constraints(d, r, out, where)
+        r.constraint_slews, r.data_slews, r.mpw_slews = constraint_slews, data_slews, tuple(mpw_slews)
+        _constraints(d, r, out, where, cells)
     if leakage:
         states = leakage_states(d)
         rows = spicebench.records(out, "LEAK", 3, where)
@@ -978,19 +1023,22 @@ def _pin_power(d: Dut, vdd: float, out: str, where: str, slews, caps: dict) -> l
     return list(res.values())
 
 
-def _constraints(d: Dut, r: LatchResult, out: str, where: str) -> None:
-    n3 = len(CONSTRAINT_SLEWS)
+def _constraints(d: Dut, r: LatchResult, out: str, where: str, cells=None) -> None:
+    """The searches' results, at r's constraint_slews x data_slews (only `cells`, if
+    given) and mpw_slews."""
+    n1, n2, nm = len(r.constraint_slews), len(r.data_slews), len(r.mpw_slews)
     for dirn in ("rise", "fall"):
-        r.setup[dirn] = [[None] * n3 for _ in range(n3)]
-        r.hold[dirn] = [[None] * n3 for _ in range(n3)]
-        r.d0[dirn] = [[None] * n3 for _ in range(n3)]
+        r.setup[dirn] = [[None] * n2 for _ in range(n1)]
+        r.hold[dirn] = [[None] * n2 for _ in range(n1)]
+        r.d0[dirn] = [[None] * n2 for _ in range(n1)]
     rows = spicebench.records(out, "SH", 14, where)
-    if len(rows) != 2 * n3 * n3:
-        raise UgfabError(f"{where}: {len(rows)} of {2 * n3 * n3} setup/hold searches came back")
+    want = 2 * (n1 * n2 if cells is None else len(cells))
+    if len(rows) != want:
+        raise UgfabError(f"{where}: {len(rows)} of {want} setup/hold searches came back")
     for i, j, up, sl, sh, hl, hh, ns, nh, d0, sp0, hp0, sp1, hp1 in rows:
         i, j = int(i), int(j)
         dirn = "rise" if up else "fall"
-        what = f"D {dirn} at enable slew {CONSTRAINT_SLEWS[i]} ns, D slew {CONSTRAINT_SLEWS[j]} ns"
+        what = f"D {dirn} at enable slew {r.constraint_slews[i]} ns, D slew {r.data_slews[j]} ns"
         if not (sp0 > 0.5 and hp0 < 0.5 and sp1 < 0.5 and hp1 > 0.5):
             raise UgfabError(f"{where}: {what}: the bracket's ends do not fall on their sides "
                              f"(early: setup {sp0:g} hold {hp0:g}; late: setup {sp1:g} hold {hp1:g}); "
@@ -1003,46 +1051,49 @@ def _constraints(d: Dut, r: LatchResult, out: str, where: str) -> None:
         r.d0[dirn][i][j] = d0 * 1e9
     outs = [o for o, _ in _mpw_outputs(d)]
     rows = spicebench.records(out, "MPW", 6 + len(outs), where)
-    if len(rows) != 2 * n3:
-        raise UgfabError(f"{where}: {len(rows)} of {2 * n3} pulse-width searches came back")
+    if len(rows) != 2 * nm:
+        raise UgfabError(f"{where}: {len(rows)} of {2 * nm} pulse-width searches came back")
     per = {}
     for i, up, lo, hi, ok0, ok1, *refs in rows:
         i = int(i)
-        what = f"pulse width at enable slew {CONSTRAINT_SLEWS[i]} ns, writing {int(up)}"
+        what = f"pulse width at enable slew {r.mpw_slews[i]} ns, writing {int(up)}"
         if not (ok0 < 0.5 and ok1 > 0.5):
             raise UgfabError(f"{where}: {what}: the bracket's ends do not fall on their sides; "
                              "raise BRACKET_MARGIN")
         # a reference is the delay of a pulse that lasts: the output crosses 50 % before
         # the enable starts to fall, so a wider pulse would give the same delay
-        ample = _ramp(CONSTRAINT_SLEWS[i]) / 2 + BRACKET_MARGIN * 1e-9
+        ample = _ramp(r.mpw_slews[i]) / 2 + BRACKET_MARGIN * 1e-9
         for o, dw in zip(outs, refs):
             if not 0 < dw < ample:
                 raise UgfabError(f"{where}: {what}: {o} crosses 50 % {dw * 1e9:.4g} ns after the enable's "
                                  f"50 % rise, not before it falls; raise BRACKET_MARGIN")
         per.setdefault(i, []).append(Search(hi * 1e9, (hi - lo) * 1e9))
-        r.mpw_write.setdefault(str(int(up)), [None] * n3)[i] = per[i][-1]
-        r.mpw_d0.setdefault(str(int(up)), [None] * n3)[i] = {o: dw * 1e9 for o, dw in zip(outs, refs)}
+        r.mpw_write.setdefault(str(int(up)), [None] * nm)[i] = per[i][-1]
+        r.mpw_d0.setdefault(str(int(up)), [None] * nm)[i] = {o: dw * 1e9 for o, dw in zip(outs, refs)}
     # the worse of writing 1 over 0 and 0 over 1
-    r.mpw = [max(per[i], key=lambda s: s.value) for i in range(n3)]
+    r.mpw = [max(per[i], key=lambda s: s.value) for i in range(nm)]
 
 
-def resolution(i: int, j: int | None = None) -> float:
-    """ns: the widest final bracket of a setup/hold search (i, j) or a pulse-width search
-    (i): the first bracket halved BISECT_STEPS times, plus what ngspice's printing of the
-    bracket's ends to ECHO_DIGITS significant digits may add."""
-    first = (_ramp(CONSTRAINT_SLEWS[i]) + BRACKET_MARGIN * 1e-9 if j is None else 2 * _window(i, j).B)
+def resolution(sw: float, sd: float | None = None) -> float:
+    """ns: the widest final bracket of a setup/hold search at enable slew sw and data slew
+    sd, or of a pulse-width search at enable slew sw (sd None): the first bracket halved
+    BISECT_STEPS times, plus what ngspice's printing of the bracket's ends to ECHO_DIGITS
+    significant digits may add."""
+    first = _ramp(sw) + BRACKET_MARGIN * 1e-9 if sd is None else 2 * _window(sw, sd).B
     return first * 1e9 * (2.0 ** -BISECT_STEPS + 10.0 ** (1 - ECHO_DIGITS))
 
 
 # ----------------------------------------------------------------------------- Liberty
 
-def vio_template() -> str:
-    n = len(CONSTRAINT_SLEWS)
-    return f"vio_{n}_{n}_1"
+def vio_template(n1: int = len(CONSTRAINT_SLEWS), n2: int | None = None) -> str:
+    """The setup/hold template, named by its size as the kit names its own (vio_3_3_1):
+    n1 enable slews x n2 data slews (n1 if None)."""
+    return f"vio_{n1}_{n1 if n2 is None else n2}_1"
 
 
-def mpw_template() -> str:
-    return f"constraint_{len(CONSTRAINT_SLEWS)}_0_1"
+def mpw_template(n: int = len(MPW_SLEWS)) -> str:
+    """The pulse-width template over n enable slews, named as the kit's constraint_3_0_1."""
+    return f"constraint_{n}_0_1"
 
 
 def _swap(dirn: str) -> str:
@@ -1055,7 +1106,7 @@ def liberty_text(d: Dut, r: LatchResult) -> str:
     la, comp = _latch(d)
     w = liberty.Writer()
     tmpl = f"del_1_{len(r.slews)}_{len(r.loads)}"
-    n3 = len(CONSTRAINT_SLEWS)
+    n1, n2, nm = len(r.constraint_slews), len(r.data_slews), len(r.mpw_slews)
     worst = max(s.width for tab in (r.setup, r.hold) for rows in tab.values() for row in rows for s in row)
     w.comment(f"""Ugfab cell library {char.library_name(c.name, d.cell)}: {d.cell}, generated by ugfab.latchchar; do not edit.
 Our own ngspice runs (ngspice, models {c.process} from the kit's combined sky130.lib.spice,
@@ -1071,9 +1122,10 @@ Internal power is in pJ (1 V x 1 pF), leakage at gmin {LEAK_GMIN:g} S.""")
     char.library_header(w, d, c, [
         ("power_lut_template", liberty.POWER_INPUTS, ("input_transition_time",), sizes[:1]),
         ("power_lut_template", liberty.POWER_OUTPUTS, ("input_transition_time", "total_output_net_capacitance"), sizes),
-        ("lu_table_template", mpw_template(), ("related_pin_transition",), (n3,)),
+        ("lu_table_template", mpw_template(nm), ("related_pin_transition",), (nm,)),
         ("lu_table_template", tmpl, ("input_net_transition", "total_output_net_capacitance"), sizes),
-        ("lu_table_template", vio_template(), ("related_pin_transition", "constrained_pin_transition"), (n3, n3))])
+        ("lu_table_template", vio_template(n1, n2), ("related_pin_transition", "constrained_pin_transition"),
+         (n1, n2))])
     w.open("cell", f'"{d.cell}"')
     w.attr("area", st.width * st.height / 1e6)
     for wh, value in r.leakage:
@@ -1132,7 +1184,7 @@ Internal power is in pJ (1 V x 1 pF), leakage at gmin {LEAK_GMIN:g} S.""")
                     if p == comp:
                         dirn = _swap(dirn)
                     vals = [[s.value for s in row] for row in tab[dirn]]
-                    w.table(name, vio_template(), CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, vals)
+                    w.table(name, vio_template(n1, n2), r.constraint_slews, r.data_slews, vals)
                 w.close()
         if p == la.enable:
             w.open("timing")
@@ -1144,7 +1196,7 @@ Internal power is in pJ (1 V x 1 pF), leakage at gmin {LEAK_GMIN:g} S.""")
             w.attr("related_pin", la.enable, True)
             w.attr("timing_type", "min_pulse_width")
             w.attr("violation_delay_degrade_pct", DEGRADE * 100)
-            w.table("rise_constraint", mpw_template(), CONSTRAINT_SLEWS, None, [s.value for s in r.mpw])
+            w.table("rise_constraint", mpw_template(nm), r.mpw_slews, None, [s.value for s in r.mpw])
             w.close()
         w.close()
     for o in d.outputs:
@@ -1191,9 +1243,10 @@ def record(d: Dut, r: LatchResult) -> dict:
     """What the Liberty file rounds or leaves out: every search's bracket, the reference
     delays of the setup and pulse-width criteria, the run's time."""
     return {"cell": d.cell, "corner": r.corner.name, "seconds": r.seconds,
-            "constraint_slews": list(CONSTRAINT_SLEWS), "steps": BISECT_STEPS,
-            "setup": {k: [[vars(s) for s in row] for row in v] for k, v in r.setup.items()},
-            "hold": {k: [[vars(s) for s in row] for row in v] for k, v in r.hold.items()},
+            "constraint_slews": list(r.constraint_slews), "data_slews": list(r.data_slews),
+            "mpw_slews": list(r.mpw_slews), "steps": BISECT_STEPS,
+            "setup": {k: [[s and vars(s) for s in row] for row in v] for k, v in r.setup.items()},
+            "hold": {k: [[s and vars(s) for s in row] for row in v] for k, v in r.hold.items()},
             "d0": r.d0, "mpw": [vars(s) for s in r.mpw],
             "mpw_write": {k: [vars(s) for s in v] for k, v in r.mpw_write.items()}, "mpw_d0": r.mpw_d0}
 
@@ -1229,6 +1282,83 @@ def resimulate(cell: str, corner: str, workdir: Path, slews, loads, pex: Path | 
     d = spicebench.dut(cell, Path(workdir), pex)
     return simulate(d, c, Path(workdir) / f"resim_{c.name}", tuple(slews), tuple(loads),
                     power=False, constraints=False, leakage=False)
+
+
+def resimulate_constraints(cell: str, corner: str, workdir: Path, slews, mpw_slews,
+                           pex: Path | None = None, jobs: int = 1, cells=None) -> LatchResult:
+    """The setup, hold and pulse-width searches at slews of one's choosing (e.g. the grid
+    cells' centres), with the same bench as the Liberty tables: setup and hold at every
+    (enable slew, data slew) of `slews` x `slews`, or only at the (i, j) of `cells` (the
+    others None), the pulse width at `mpw_slews`. The searches are shared out among
+    `jobs` sessions run at once, the pulse widths going with the first."""
+    c = _corners.parse(corner)
+    d = spicebench.dut(cell, Path(workdir), pex)
+    slews, mpw_slews = tuple(slews), tuple(mpw_slews)
+    todo = sorted(set(cells)) if cells is not None else list(itertools.product(range(len(slews)), repeat=2))
+    parts = [todo[k::jobs] for k in range(max(1, min(jobs, len(todo))))]
+
+    def run(k: int) -> LatchResult:
+        return simulate(d, c, Path(workdir) / f"resim_constraints_{c.name}_{k}", (), (), arcs=False,
+                        power=False, leakage=False, constraint_slews=slews, mpw_slews=mpw_slews if k == 0 else (),
+                        constraint_cells=parts[k])
+
+    done = spicebench.parallel(run, list(range(len(parts))), jobs)
+    r = done[0]
+    r.mpw_slews = mpw_slews
+    for x in done[1:]:
+        for tab in ("setup", "hold", "d0"):
+            for dirn, rows in getattr(x, tab).items():
+                for i, row in enumerate(rows):
+                    for j, v in enumerate(row):
+                        if v is not None:
+                            getattr(r, tab)[dirn][i][j] = v
+        r.seconds = max(r.seconds, x.seconds)
+    return r
+
+
+def constraint_within(sim: Search, lut: float) -> bool:
+    """The constraint tables' interpolation rule: within CONSTRAINT_REL of the simulated
+    boundary or within the final bracket of its search, whichever is larger."""
+    return abs(sim.value - lut) <= max(CONSTRAINT_REL * abs(sim.value), sim.width)
+
+
+def constraint_misses(lib: Path, d_or_cell, r: LatchResult) -> list[str]:
+    """The setup and hold (each data edge) and pulse-width searches of r against the
+    bilinear interpolation of the data pin's and the enable's tables in lib, by
+    constraint_within."""
+    d = spicebench.logical(d_or_cell) if isinstance(d_or_cell, str) else d_or_cell
+    la, _ = _latch(d)
+    cg = liberty.cell(liberty.read(lib), d.cell)
+
+    def group(pin: str, kind: str):
+        hits = [t for t in cg.one("pin", pin).all("timing")
+                if t.get("related_pin") == la.enable and t.get("timing_type") == kind]
+        if len(hits) != 1:
+            raise UgfabError(f"{lib}: {len(hits)} {kind} groups on pin {pin}, expected 1")
+        return hits[0]
+
+    misses = []
+    for kind, tab in (("setup_falling", r.setup), ("hold_falling", r.hold)):
+        g = group(la.data, kind)
+        for dirn, rows in tab.items():
+            lut = liberty.table(g.one(f"{dirn}_constraint"))
+            for i, sw in enumerate(r.constraint_slews):
+                for j, sd in enumerate(r.data_slews):
+                    if rows[i][j] is None:
+                        continue
+                    sim, at = rows[i][j], lut.at(sw, sd)
+                    if not constraint_within(sim, at):
+                        misses.append(f"{Path(lib).name}: {kind} {dirn} at enable slew {sw:.4g} ns, "
+                                      f"{la.data} slew {sd:.4g} ns: simulated {sim.value:.5f} ns "
+                                      f"(bracket {sim.width:.5f}), table {at:.5f} ns")
+    if r.mpw:
+        lut = liberty.table(group(la.enable, "min_pulse_width").one("rise_constraint"))
+        for sw, sim in zip(r.mpw_slews, r.mpw):
+            at = lut.at(sw)
+            if not constraint_within(sim, at):
+                misses.append(f"{Path(lib).name}: min_pulse_width at enable slew {sw:.4g} ns: simulated "
+                              f"{sim.value:.5f} ns (bracket {sim.width:.5f}), table {at:.5f} ns")
+    return misses
 
 
 def interpolation_misses(lib: Path, d_or_cell, r: LatchResult) -> list[str]:

@@ -1316,7 +1316,7 @@ def check_corner(text: str, sims: CornerSims, dut: Dut) -> list[B.Check]:
             ok = all(x for x, _ in win) and not all(x for x, _ in wout)
             verdict = ("" if ok else "; optimistic: a value fails inside" if not all(x for x, _ in win)
                        else "; pessimistic: both values pass outside")
-            note = (f"ample {pl.refs[0].x:.4f} ns; inside: " + "; ".join(n for _, n in win)
+            note = (f"Liberty {pl.value:.4f} ns, ample {pl.refs[0].x:.4f} ns; inside: " + "; ".join(n for _, n in win)
                     + " / outside: " + "; ".join(n for _, n in wout) + verdict)
             C(kind="min_pulse_width", pin=pl.pin, related=la.enable, entry=pl.entry, point=pl.point,
               lib=pl.value, ok=ok, note=note)
@@ -1335,7 +1335,7 @@ def check_corner(text: str, sims: CornerSims, dut: Dut) -> list[B.Check]:
                    "; optimistic: fails inside" if not pi else "; pessimistic: passes outside")
         C(kind=pl.kind, pin=pl.pin, related=la.enable, entry=pl.entry, point=pl.point, lib=pl.value,
           ok=pi and not po,
-          note=f"D {'rises' if ti.new else 'falls'}; {crit}; inside {ti.x:.4f}: {'pass' if pi else 'FAIL'} "
+          note=f"Liberty {pl.value:.4f} ns; D {'rises' if ti.new else 'falls'}; {crit}; inside {ti.x:.4f}: {'pass' if pi else 'FAIL'} "
                f"({ni}); outside {to.x:.4f}: {'pass' if po else 'fail'} ({no}){verdict}")
     for pin, ttype in ((la.data, "setup_falling"), (la.data_b, "setup_falling"), (la.enable, "min_pulse_width")):
         g = groups.get(pin)

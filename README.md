@@ -95,6 +95,8 @@ A block's timing (clock, io delays, derates, limits, corners with their RC) is i
 | corner | tt_025C_1v80 | tt_100C_1v80 | ss_100C_1v60 | ss_n40C_1v60 | ss_125C_1v60 | ff_n40C_1v95 | ff_100C_1v95 |
 |---|---|---|---|---|---|---|---|
 | max_capacitance, tgmux2 Z (fF) | 66.1 | 73.6 | 42.9 | 26.6 | 45.6 | 83.6 | 89.8 |
+| max_capacitance, cfg_latch Q (fF) | 82.6 | 75.1 | 47.8 | 48.6 | 46.7 | 123.8 | 106.0 |
+| max_capacitance, cfg_latch QB (fF) | 82.6 | 75.1 | 47.8 | 48.6 | 46.7 | 123.8 | 106.0 |
 
 ## Process corners, measured
 
