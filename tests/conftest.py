@@ -35,3 +35,24 @@ def cell_kdrc(kit, tmp_path_factory):
     work = tmp_path_factory.mktemp("cell_kdrc")
     name = "ctx_tgmux2"
     return kdrc.run(signoff.array_gds(name, signoff.context_rows("tgmux2"), work), name, work)
+
+
+@pytest.fixture(scope="session")
+def char_cli(kit):
+    """Liberty regenerated the way a user asks for it, `ugfab char CELL --corners ...` at
+    every Liberty corner into a folder: the folder, once the command has said it wrote
+    exactly those files."""
+    import subprocess
+    import sys
+
+    from ugfab import corners, tech
+
+    def run(cell: str, out):
+        p = subprocess.run([sys.executable, "-m", "ugfab.cli", "char", cell, "--corners",
+                            ",".join(corners.LIBERTY_CORNERS), "-o", str(out), "-j", "2"],
+                           capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+        assert sorted(p.stdout.split()) == sorted(str(tech.liberty_path(cell, c, out))
+                                                  for c in corners.LIBERTY_CORNERS)
+        return out
+    return run

@@ -1,4 +1,4 @@
-"""Issue 2, check 6 (second half): ORFS on sky130hd places and routes a block of tgmux2
+"""ORFS on sky130hd places and routes a block of tgmux2
 with our tap as its well tap; its merged GDS passes Magic drc(full), the kit's KLayout
 deck and netgen LVS of Magic's extraction against the routed netlist."""
 from __future__ import annotations
@@ -19,12 +19,13 @@ from ugfab.stick import nm
 CASES = Path(__file__).parent / "cases" / "block"
 TOP = "mux8"
 CELLS = ("tgmux2", "cfg_latch", "tap")   # the selects are cfg_latches
+TIMED = tuple(c for c in CELLS if c != "tap")   # ours with Liberty views, read at every corner
 
 
 @pytest.fixture(scope="module")
 def block(kit, tmp_path_factory):
     work = tmp_path_factory.mktemp("block")
-    libs = [tech.liberty_path(c, corners.LIBERTY_CORNERS[0]) for c in CELLS if c != "tap"]
+    libs = [tech.liberty_path(c, corners.LIBERTY_CORNERS[0]) for c in TIMED]
     for lib in libs:
         assert lib.exists(), f"{lib} missing: the Liberty views come first"
     return flow.run_block(CASES / f"{TOP}.v", TOP, work, libs, cells=CELLS)
@@ -68,14 +69,14 @@ def timed(block):
     """The routed block at every corner of docs/signoff.md, each with the SPEF OpenRCX
     extracts with its RC corner's rule file."""
     work = block.work / "timing"
-    cs = timing.signoff_corners()
+    cs = timing.signoff_corners(cells=TIMED)
     return timing.time_corners(block.verilog, TOP, cs, timing.rc_extract(block.odb, TOP, [c.rules for c in cs], work),
                              work)
 
 
 def test_timing_is_met_at_every_corner(timed):
     assert timed.ok and timed.warnings == [], f"{timed.why} ({timed.report})"
-    assert timing.spec_mismatches(timed, timing.signoff_table()) == []
+    assert timing.spec_mismatches(timed, timing.signoff_table(), ours=TIMED) == []
     report = timed.report.read_text()
     for c in timed.corners:
         assert f"| {c.corner.name} | {c.corner.check} | {c.corner.rules.name} |" in report
@@ -154,7 +155,7 @@ def test_lvs_catches_swapped_data(block, signed, tmp_path):
     assert not r.ok, r.why
 
 
-# --------------------------------------------------------------------------- issue 7
+# --------------------------------------------------------------------------- gates
 # Each sign-off check of the block fails on a copy of its merged GDS with one fault drawn
 # in, placed against this run's routing; the same shape just inside its rule passes.
 

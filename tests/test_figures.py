@@ -1,4 +1,4 @@
-"""Figures the issues set and figures the project reports, measured. A figure not met is
+"""Figures the specification sets and figures the project reports, measured. A figure not met is
 a row of UNMET.md; this test checks the measurement against the target and that UNMET.md
 says the same. Reported figures are checked against the views they come from: the
 README's areas against the LEF, the datasheet against one regenerated from the Liberty

@@ -8,8 +8,9 @@ corners by ugfab.latchchar:
     and every search's final bracket is within its stated resolution;
 (3) at the corner where the grid is tightest, every grid cell's centre interpolates
     within char.CHECK_REL / CHECK_ABS of a simulation there, and that gate reports a table
-    entry moved just past the limit and not one moved just inside it; likewise the setup,
-    hold and pulse-width tables at the centre of every grid cell against searches there
+    entry moved just past the limit and not one moved just inside it; likewise the setup
+    and hold tables at the centres of the diagonal's grid cells and two more, and the
+    pulse-width table at every cell's centre, against searches there
     (latchchar.constraint_within);
 (4) the written criterion is the one applied: a D edge at the written setup (hold) passes
     it, one 10 % of the setup later (one bracket earlier than the hold) fails it; a WE
@@ -41,12 +42,17 @@ PLANT = (1.02, 0.98)
 # setup entries whose criterion is re-run: (enable slew index, D slew index, D rising)
 TRIALS = ((0, 0, True), (3, 6, False), (8, 2, True))
 # grid cells of the setup/hold tables whose centres are searched: the diagonal, where the
-# hold's ridge runs at most corners, and two off it: OFFDIAG
-CONSTRAINT_CELLS = tuple((k, k) for k in range(len(latchchar.CONSTRAINT_SLEWS) - 1)) + OFFDIAG_CELLS
+# hold's ridge runs at most corners, and the two cells off it where hold interpolates worst
+# at DENSE_CORNER (WE 0.02-0.04 ns x D 0.17-0.27 ns, WE 0.65-1 ns x D 1-1.5 ns): 12 of the
+# 100 centres, as every centre would add 200 searches to a corner's own 242
+CONSTRAINT_CELLS = tuple((k, k) for k in range(len(latchchar.CONSTRAINT_SLEWS) - 1)) + ((1, 5), (8, 9))
 # the planted constraint entry: hold of D rising at the centre of grid cell (4, 4)
 CONSTRAINT_PLANT = (4, 4)
 # the written setup moved later by this fraction of itself must fail
 SETUP_LATER = 0.10
+# the bench's own spread on a setup: 10 ps instead of 40 ps time steps move one by up to
+# 1.1 % (latchchar.SEARCH_STEP); a slower D edge may need that much less
+SETUP_SPREAD = 0.011
 # leakage by write-and-hold against .nodeset operating points
 LEAK_AGREE = 1e-3
 # D's capacitance: the ramp's charge against the small-signal C averaged over D's bias
@@ -214,11 +220,13 @@ def test_constraints_are_physical_and_resolved(latch, corner):
         for w in ("0", "1"):
             ref = rec["mpw_d0"][w][i]
             assert set(ref) == {"Q", "QB"} and all(x > 0 for x in ref.values()), (w, i, ref)
-    # a slower D edge needs more setup: the storage node follows it later after its 50 %
+    # a slower D edge needs more setup: the storage node follows it later after its 50 %;
+    # between D slews 0.01 and 0.02 ns the rise is within the bench's spread
     for edge in ("rise", "fall"):
         setup = _constraint(lib, "D", "setup_falling", edge).values
         for i in range(n):
-            assert setup[i] == sorted(setup[i]), (edge, i)
+            for j in range(1, n):
+                assert setup[i][j] >= max(setup[i][:j]) * (1 - SETUP_SPREAD), (edge, i, j, setup[i])
 
 
 # ----------------------------------------------------------------------------- (3)

@@ -5,8 +5,6 @@ datasheet written again from the committed views."""
 from __future__ import annotations
 
 import re
-import subprocess
-import sys
 
 import pytest
 
@@ -19,15 +17,9 @@ TOL = liberty.TOL_REL
 
 
 @pytest.fixture(scope="session")
-def regenerated(kit, tmp_path_factory):
-    """The Liberty regenerated as a user asks for it: `ugfab char cfg_latch --corners ...`."""
-    out = tmp_path_factory.mktemp("latch_liberty")
-    p = subprocess.run([sys.executable, "-m", "ugfab.cli", "char", CELL, "--corners",
-                        ",".join(corners.LIBERTY_CORNERS), "-o", str(out), "-j", "2"],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    assert sorted(p.stdout.split()) == sorted(str(tech.liberty_path(CELL, c, out)) for c in corners.LIBERTY_CORNERS)
-    return out
+def regenerated(char_cli, tmp_path_factory):
+    """Liberty regenerated the way a user asks for it: `ugfab char cfg_latch --corners ...`."""
+    return char_cli(CELL, tmp_path_factory.mktemp("latch_liberty"))
 
 
 @pytest.mark.parametrize("corner", corners.LIBERTY_CORNERS)

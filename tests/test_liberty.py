@@ -1,4 +1,4 @@
-"""tgmux2's Liberty views (issue 2 check 4, issue 5).
+"""tgmux2's Liberty views.
 
 (1) the committed Liberty views parse and hold what docs/liberty.md says: kit-style state
     groups with when/sdf_cond, internal power, gmin-free leakage, limits;
@@ -15,8 +15,6 @@ from __future__ import annotations
 
 import json
 import re
-import subprocess
-import sys
 
 import pytest
 
@@ -306,15 +304,9 @@ def test_bad_corner_and_cell_are_one_line_errors(tmp_path):
 # ----------------------------------------------------------------------------- kit
 
 @pytest.fixture(scope="session")
-def regenerated(kit, tmp_path_factory):
+def regenerated(char_cli, tmp_path_factory):
     """Liberty regenerated the way a user asks for it: `ugfab char CELL --corners ...`."""
-    out = tmp_path_factory.mktemp("liberty")
-    p = subprocess.run([sys.executable, "-m", "ugfab.cli", "char", CELL, "--corners",
-                        ",".join(corners.LIBERTY_CORNERS), "-o", str(out), "-j", "2"],
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    assert sorted(p.stdout.split()) == sorted(str(tech.liberty_path(CELL, c, out)) for c in corners.LIBERTY_CORNERS)
-    return out
+    return char_cli(CELL, tmp_path_factory.mktemp("liberty"))
 
 
 @pytest.mark.parametrize("corner", corners.LIBERTY_CORNERS)

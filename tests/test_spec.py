@@ -1,4 +1,4 @@
-"""Issue 5, points 5 and 6: the Liberty limits follow their stated rule and equal the
+"""The Liberty limits follow their stated rule and equal the
 README's sign-off table; the Liberty corners are the kit's, and every temperature pair
 of the reference article at the supplies we ship can be read from our files."""
 from __future__ import annotations
@@ -16,7 +16,7 @@ FIXTURES = Path(__file__).parent / "fixtures"
 ARTICLE = FIXTURES / "000_8ba5c964f78b9903.txt"     # copied from shared/references
 CELL = "tgmux2"
 LIBS = {c: tech.liberty_path(CELL, c) for c in corners.LIBERTY_CORNERS}
-# the supplies whose temperature pairs issue 5 asks us to ship
+# the supplies whose temperature pairs we ship
 PAIR_SUPPLIES = {"ss": 1.60, "tt": 1.80, "ff": 1.95}
 
 

@@ -209,6 +209,7 @@ def test_committed_record_is_a_fresh_run(kit, parts, picked, tmp_path):
     fresh = wm.report(ms, us, ds, picked)
     names = {m.corner for m in ms} | {u.corner for u in us} | {d.corner for d in ds}
     want, have = _rows_of(fresh, names), _rows_of(text, names)
-    assert sorted(want) == sorted(have) and len(want) == len(ms) + len(us) + len(ds)
+    # each fresh row is in the record, in the same section (the record has more rows)
+    assert len(want) == len(ms) + len(us) + len(ds) and set(want) <= set(have), sorted(set(want) - set(have))
     for k in want:
         assert views.figure_differences(have[k], want[k], RECORD_REL) == [], (have[k], want[k])

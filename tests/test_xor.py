@@ -1,4 +1,4 @@
-"""Kit copy check (issue 2, check 5): no cell of ours equals a sky130_fd_sc_hd cell."""
+"""Kit copy check: no cell of ours equals a sky130_fd_sc_hd cell."""
 from __future__ import annotations
 
 from pathlib import Path

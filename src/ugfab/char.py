@@ -743,18 +743,9 @@ Internal power is in pJ (1 V x 1 pF), leakage at gmin {LEAK_GMIN:g} S.""")
         ("power_lut_template", liberty.POWER_INPUTS, ("input_transition_time",)),
         ("power_lut_template", liberty.POWER_OUTPUTS, ("input_transition_time", "total_output_net_capacitance")),
         ("lu_table_template", tmpl, ("input_net_transition", "total_output_net_capacitance")))])
-    w.open("cell", f'"{d.cell}"')
-    w.attr("area", st.width * st.height / 1e6)
-    for when, value in r.leakage:
-        w.open("leakage_power")
-        w.attr("value", value)
-        w.attr("when", when, True)
-        w.close()
-    w.attr("cell_leakage_power", sum(v for _, v in r.leakage) / len(r.leakage))
+    cell_head(w, d.cell, st, r.leakage)
     pg_pins(w, st)
-    rails = ("VPWR", "VGND")
     for p in d.inputs:
-        cr, cf = r.caps[p]
         w.open("pin", f'"{p}"')
         comp = d.complement_of(p)
         if comp is not None:
@@ -763,28 +754,15 @@ Internal power is in pJ (1 V x 1 pF), leakage at gmin {LEAK_GMIN:g} S.""")
                       f"measured with the partner switching; arcs from {p} are that joint event.")
             if p not in d.independent_inputs():
                 w.comment(f"The pair's internal energy when no output moves is on {comp}: one event.")
-        w.attr("capacitance", max(cr, cf))
-        w.attr("rise_capacitance", cr)
-        w.attr("fall_capacitance", cf)
-        w.attr("direction", "input", True)
-        w.attr("max_transition", float(MAX_TRANSITION))
-        w.attr("related_power_pin", rails[0], True)
-        w.attr("related_ground_pin", rails[1], True)
-        for pp in (x for x in r.pin_power if x.pin == p):
-            w.open("internal_power")
-            w.comment("a toggle that moves no output")
-            w.attr("when", condition(d, pp.state), True)
-            w.table("rise_power", liberty.POWER_INPUTS, r.slews, None, pp.rise)
-            w.table("fall_power", liberty.POWER_INPUTS, r.slews, None, pp.fall)
-            w.close()
+        input_pin(w, r.caps[p], [(condition(d, pp.state), pp) for pp in r.pin_power if pp.pin == p], r.slews)
         w.close()
     for o in d.outputs:
         w.open("pin", f'"{o}"')
         w.attr("direction", "output", True)
         w.attr("function", function_of(d, o), True)
         w.attr("max_capacitance", r.max_capacitance(o))
-        w.attr("related_power_pin", rails[0], True)
-        w.attr("related_ground_pin", rails[1], True)
+        w.attr("related_power_pin", RAILS[0], True)
+        w.attr("related_ground_pin", RAILS[1], True)
         mine = [g for g in r.groups if g.out == o]
         for g in mine:
             if not all(n in g.tables for n in POWER):
@@ -814,6 +792,42 @@ Internal power is in pJ (1 V x 1 pF), leakage at gmin {LEAK_GMIN:g} S.""")
     w.close()
     w.close()
     return w.text()
+
+
+def cell_head(w: liberty.Writer, name: str, st, leakage: list) -> None:
+    """Open the cell group: its area, one leakage_power per (when, nW) and their mean.
+    Shared by every characteriser of ugfab."""
+    w.open("cell", f'"{name}"')
+    w.attr("area", st.width * st.height / 1e6)
+    for when, value in leakage:
+        w.open("leakage_power")
+        w.attr("value", value)
+        w.attr("when", when, True)
+        w.close()
+    w.attr("cell_leakage_power", sum(v for _, v in leakage) / len(leakage))
+
+
+RAILS = ("VPWR", "VGND")    # every pin's related power and ground pin
+
+
+def input_pin(w: liberty.Writer, caps: tuple, quiet: list, slews) -> None:
+    """An input pin's figures once its group is open: capacitance (rise, fall pF), limits,
+    rails, and one internal_power group per (when, PinPower) toggle that moves no output."""
+    cr, cf = caps
+    w.attr("capacitance", max(cr, cf))
+    w.attr("rise_capacitance", cr)
+    w.attr("fall_capacitance", cf)
+    w.attr("direction", "input", True)
+    w.attr("max_transition", float(MAX_TRANSITION))
+    w.attr("related_power_pin", RAILS[0], True)
+    w.attr("related_ground_pin", RAILS[1], True)
+    for when, pp in quiet:
+        w.open("internal_power")
+        w.comment("a toggle that moves no output")
+        w.attr("when", when, True)
+        w.table("rise_power", liberty.POWER_INPUTS, slews, None, pp.rise)
+        w.table("fall_power", liberty.POWER_INPUTS, slews, None, pp.fall)
+        w.close()
 
 
 def _driver_note(r: CornerResult) -> str:

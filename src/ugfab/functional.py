@@ -1,4 +1,4 @@
-"""Functional check of the extracted cell against its Verilog model (issue 2, check 3).
+"""Functional check of the extracted cell against its Verilog model.
 
 The vectors walk an Euler circuit of the free-input cube: every input combination is
 visited and every single-input transition (each free input, each direction, from every

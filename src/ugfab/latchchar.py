@@ -54,24 +54,26 @@ LATCH_LOADS = (0.0005, REF_LOAD, 0.015, 0.05, 0.15)
 
 # Setup, hold and minimum pulse width, with the kit's violation_delay_degrade_pct. Setup
 # and hold are tables over enable slew x data slew, CONSTRAINT_SLEWS (ns) on both axes, the
-# only copy (vio_9_9_1); the pulse width over the enable slew, MPW_SLEWS (constraint_4_0_1).
-# Rule: at the centre of every grid cell, bilinear interpolation of each table lies within
-# CONSTRAINT_REL of a search run there, or within that search's final bracket if it is
-# wider (constraint_within). A search places the boundary at most one bracket (0.5 to
-# 1.7 ps, BISECT_STEPS) on the safe side, so a table that keeps this rule is within 10 %
-# (at least 4 ps) of the true boundary at every centre: moving D 10 % inside the table's
-# value passes the criterion and 10 % outside fails it, with 0.88 of that margin used at
-# the worst centre. Hold sets the index: it follows D's slew up to a ridge where D's
-# slew is about WE's (half of it at ss_125C_1v60), and barely beyond, and the ridge runs
-# through the diagonal cells, where bilinear interpolation cuts across it (6.4 % at
-# tt_025C_1v80 in a cell spanning 1.9x); at ff_n40C_1v95 and ss_n40C_1v60 a slow D's hold
-# moves by a quarter between WE slews of 0.01 and 0.02 ns. On searches at every centre of
-# tt_025C_1v80, ff_n40C_1v95, ss_n40C_1v60 and ss_125C_1v60, the kit's (0.01, 0.5, 1.5)
-# misses the rule by KIT3x, 7 points (0.01, 0.035, 0.08, 0.18, 0.4, 0.8, 1.5) by 1.5x and
-# 8 (0.01, 0.03, 0.06, 0.12, 0.25, 0.45, 0.8, 1.5) by 1.3x, while these 9 keep every
-# centre of all seven corners within WORST9 of it (tests/test_latch_liberty.py checks the
-# centres at ss_n40C_1v60). The pulse width is smooth in the enable slew: 4 points keep it
-# within WORSTM. 0.01 ns is the fastest slew of the arcs' grid, 1.5 ns MAX_TRANSITION.
+# only copy (vio_11_11_1); the pulse width is over the enable slew, MPW_SLEWS
+# (constraint_4_0_1). The rule (constraint_within): at the centre of every grid cell,
+# bilinear interpolation of each table lies within CONSTRAINT_REL of a search run there,
+# or within that search's final bracket if it is wider. A search puts the boundary at
+# most one bracket (BISECT_STEPS) on the safe side, so a table that keeps the rule is
+# within 10 % (at least 4 ps) of the true boundary at every centre: D moved 10 % inside
+# the table's value passes the criterion, 10 % outside fails it (the tightest centre, a
+# 44 ps hold at ss_125C_1v60, leaves 0.12 of that margin).
+# Hold sets the index. It follows D's slew up to a ridge where D's slew is about WE's
+# (0.6 of it at tt_100C_1v80 and ss_125C_1v60) and barely moves beyond it; where the ridge
+# runs along a cell's diagonal, bilinear interpolation cuts across it by about a quarter
+# of the slope lost over the cell, and at ff_n40C_1v95 a slow D's hold moves by a quarter
+# between WE slews of 0.01 and 0.02 ns. Searched at every centre, the kit's (0.01, 0.5,
+# 1.5) misses the rule by 3.9x (four corners), 9 points with steps of 1.8x to 1.9x past
+# 0.04 ns by 1.15x (ff_100C_1v95, the ridge on the diagonal at 0.1 ns) and 10 with steps
+# of 1.6x to 1.8x by 1.13x (tt_100C_1v80, the ridge through the centres below the
+# diagonal); these 11, with steps of 1.5x to 1.6x past 0.07 ns, keep every centre of every
+# corner within 0.91 of it (tests/test_latch_liberty.py searches centres at
+# ss_n40C_1v60). The pulse width is smooth in the enable slew: 4 points keep every centre
+# within 0.53 of the rule. 0.01 ns is the arcs' fastest slew, 1.5 ns MAX_TRANSITION.
 CONSTRAINT_SLEWS = (0.01, 0.02, 0.04, 0.07, 0.11, 0.17, 0.27, 0.42, 0.65, 1.0, MAX_TRANSITION)
 MPW_SLEWS = (0.01, 0.05, 0.3, MAX_TRANSITION)
 CONSTRAINT_REL = 0.07
@@ -90,23 +92,24 @@ DEGRADE = 0.10
 # slow side is the output pulled up by its hvt pfet (QB in a write of 0), so both
 # outputs are bound. Every verdict is taken one time step before the run's end, T_HOLD
 # plus the load's settling after the later of the enable's fall and the latest crossing
-# allowed: passing writes are on their rails well before, and a verdict taken 5 ns later
-# is the same at both ends of every final bracket (docs/liberty.md).
+# allowed: passing writes are on their rails well before, and verdicts taken 5 ns later
+# give the same pulse width at every corner and move no setup or hold by more than 9.4 ps
+# (3.1 %), well inside CONSTRAINT_REL (docs/liberty.md).
 HOLD_GLITCH = 0.10
 RAIL_TOL = 0.10
 # Every search is a bisection of exactly BISECT_STEPS steps over a bracket that opens
 # BRACKET_MARGIN (ns) beyond the two ramps on either side of the enable's 50 % fall (setup
 # and hold), or from zero to one enable ramp plus BRACKET_MARGIN (pulse width); both ends
 # are simulated first and must fall on their sides. The final bracket is the resolution:
-# 2 x 1.02 ns / 2^12 = 0.5 ps at the fastest slews, 1.7 ps at the slowest, fine enough for
-# CONSTRAINT_REL's margin at every centre (hold near 44 ps at tt_025C_1v80 is the
-# tightest; 11 steps would overrun it there).
+# 2 x 1.02 ns / 2^13 = 0.25 ps at the fastest slews, 0.85 ps at the slowest, fine enough
+# beside CONSTRAINT_REL for its 10 % margin (with 12 steps the 44 ps hold above would
+# use all of it).
 BISECT_STEPS = 13
 BRACKET_MARGIN = 1.0
 # Maximum time step of a search run (s). Each run starts at its first edge and stops once
-# the cell has settled, so its cost is its length over this step; at tt_025C_1v80, 10 ps
-# and 40 ps (and 1000 steps per run) move no search's result by more than one final
-# bracket.
+# the cell has settled, so its cost grows with its length over this step; at
+# tt_025C_1v80, 10 ps instead of 40 ps moves no setup or hold by more than 5.1 ps (1.1 %)
+# and no pulse width by more than 7.1 ps (2 %), at the cost of 1.7x the time.
 SEARCH_STEP = 40e-12
 # Preparatory edges (storing a value before the measured edge) use REF_SLEW ramps.
 PREP_SLEW = REF_SLEW
@@ -787,10 +790,11 @@ def trial_deck(d: Dut, c: _corners.Corner, trials) -> str:
 
 
 def pulse_trials(d: Dut, corner: str, rundir: Path, points) -> list[tuple[bool, bool]]:
-    """(writes by the criterion, flips the cell) of each (enable slew ns, up, w ns) pulse, each after
-    the ample pulse that measures its reference delays: what the pulse-width searches
-    decide, at widths of one's choosing. Flipping is the rail half of the criterion
-    alone: Q and QB end within RAIL_TOL of the new rails, however late they got there."""
+    """(writes by the criterion, flips the cell) of each (enable slew, up, w) pulse (ns),
+    each after the ample pulse that measures its reference delays: what the pulse-width
+    searches decide, at slews and widths of one's choosing. Flipping is the rail half of
+    the criterion alone: Q and QB end within RAIL_TOL of the new rails, however late they
+    got there."""
     c = _corners.parse(corner)
     vdd = c.vdd
     points = list(points)
@@ -1126,22 +1130,13 @@ Internal power is in pJ (1 V x 1 pF), leakage at gmin {LEAK_GMIN:g} S.""")
         ("lu_table_template", tmpl, ("input_net_transition", "total_output_net_capacitance"), sizes),
         ("lu_table_template", vio_template(n1, n2), ("related_pin_transition", "constrained_pin_transition"),
          (n1, n2))])
-    w.open("cell", f'"{d.cell}"')
-    w.attr("area", st.width * st.height / 1e6)
-    for wh, value in r.leakage:
-        w.open("leakage_power")
-        w.attr("value", value)
-        w.attr("when", wh, True)
-        w.close()
-    w.attr("cell_leakage_power", sum(v for _, v in r.leakage) / len(r.leakage))
+    char.cell_head(w, d.cell, st, r.leakage)
     w.open("latch", ", ".join(f'"{v}"' for v in LATCH_VARS))
     w.attr("data_in", la.data, True)
     w.attr("enable", la.enable, True)
     w.close()
     char.pg_pins(w, st)
-    rails = ("VPWR", "VGND")
     for p in d.inputs:
-        cr, cf = r.caps[p]
         w.open("pin", f'"{p}"')
         if p == comp:
             w.comment(f"{p} and {la.data} are complements, driven together: both switch at the same\n"
@@ -1150,20 +1145,7 @@ Internal power is in pJ (1 V x 1 pF), leakage at gmin {LEAK_GMIN:g} S.""")
                       f"internal energy when no output moves is on {la.data}: one event.")
         if p == la.enable:
             w.attr("clock", "true", True)
-        w.attr("capacitance", max(cr, cf))
-        w.attr("rise_capacitance", cr)
-        w.attr("fall_capacitance", cf)
-        w.attr("direction", "input", True)
-        w.attr("max_transition", float(MAX_TRANSITION))
-        w.attr("related_power_pin", rails[0], True)
-        w.attr("related_ground_pin", rails[1], True)
-        for pp in (x for x in r.pin_power if x.pin == p):
-            w.open("internal_power")
-            w.comment("a toggle that moves no output")
-            w.attr("when", pp.state, True)
-            w.table("rise_power", liberty.POWER_INPUTS, r.slews, None, pp.rise)
-            w.table("fall_power", liberty.POWER_INPUTS, r.slews, None, pp.fall)
-            w.close()
+        char.input_pin(w, r.caps[p], [(pp.state, pp) for pp in r.pin_power if pp.pin == p], r.slews)
         if p in (la.data, comp):
             for kind, tab, note in (
                     ("setup_falling", r.setup,
@@ -1204,8 +1186,8 @@ Internal power is in pJ (1 V x 1 pF), leakage at gmin {LEAK_GMIN:g} S.""")
         w.attr("direction", "output", True)
         w.attr("function", LATCH_VARS[0] if o == la.q else LATCH_VARS[1], True)
         w.attr("max_capacitance", r.max_capacitance(o))
-        w.attr("related_power_pin", rails[0], True)
-        w.attr("related_ground_pin", rails[1], True)
+        w.attr("related_power_pin", char.RAILS[0], True)
+        w.attr("related_ground_pin", char.RAILS[1], True)
         mine = [g for g in r.groups if g.out == o]
         if o == la.qn:
             w.comment(f"{la.q} and {la.qn} switch in one event; its internal energy is on {la.q}")

@@ -1,4 +1,4 @@
-"""The slow and the fast corner of each timing arc of a cell (issue 6): for every timing
+"""The slow and the fast corner of each timing arc of a cell: for every timing
 group and each output edge, the corner among corners.LIBERTY_CORNERS with the largest
 delay (setup is checked there) and the one with the smallest (hold is checked there), at
 char.REF_SLEW and char.REF_LOAD, read from the cell's own Liberty views.

@@ -56,7 +56,7 @@ JOBS = 2                              # ngspice processes at once (2 cores)
 LO, MID, HI = 0.2, 0.5, 0.8
 RAMP_PER_SLEW = 1.0 / (HI - LO)       # a 20-80 % slew s is a 0-100 % ramp of s / 0.6
 
-# ---- tolerances of the comparison (issue 5, point 7)
+# ---- tolerances of the comparison
 TIME_REL, TIME_ABS = 0.05, 0.002      # timing tables: 5 % of sim or 2 ps (ns)
 CAP_REL = 0.05
 LEAK_REL = 0.05
@@ -261,17 +261,22 @@ class Dut:
     driven: list[str] = field(default_factory=list)   # inputs on a source/drain: a driver
 
     def supplies(self, vdd: float) -> dict[str, float]:
-        sup = {}
-        for p in self.ports:
-            if p in self.cell.inputs or p in self.cell.outputs:
-                continue
-            if p in ("VPWR", "VPB"):
-                sup[p] = vdd
-            elif p in ("VGND", "VNB"):
-                sup[p] = 0.0
-            else:
-                raise BenchError(f"{self.netlist}: port {p} is neither a pin nor a known supply")
-        return sup
+        return supplies(self.netlist, self.ports, self.cell.inputs + self.cell.outputs, vdd)
+
+
+def supplies(netlist: Path, ports: list[str], pins: list[str], vdd: float) -> dict[str, float]:
+    """Each port of a cell that is none of its pins, at the level of the supply it names."""
+    sup = {}
+    for p in ports:
+        if p in pins:
+            continue
+        if p in ("VPWR", "VPB"):
+            sup[p] = vdd
+        elif p in ("VGND", "VNB"):
+            sup[p] = 0.0
+        else:
+            raise BenchError(f"{netlist}: port {p} is neither a pin nor a known supply")
+    return sup
 
 
 def _n(name: str, k: int) -> str:

@@ -188,17 +188,7 @@ class Dut:
     driven: list[str]
 
     def supplies(self, vdd: float) -> dict[str, float]:
-        sup = {}
-        for p in self.ports:
-            if p in self.latch.inputs or p in self.latch.outputs:
-                continue
-            if p in ("VPWR", "VPB"):
-                sup[p] = vdd
-            elif p in ("VGND", "VNB"):
-                sup[p] = 0.0
-            else:
-                raise BenchError(f"{self.netlist}: port {p} is neither a pin nor a known supply")
-        return sup
+        return B.supplies(self.netlist, self.ports, list(self.latch.inputs) + list(self.latch.outputs), vdd)
 
 
 def make_dut(workdir: Path, pex: Path | None = None) -> Dut:

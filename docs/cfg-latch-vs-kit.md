@@ -28,11 +28,11 @@ column against a fresh run.
 | D -> Q fall | ps | 152.3 / 200.0 | 176.2 / 322.0 | 220.0 / 305.7 | 230.9 / 304.2 |
 | enable -> Q rise (write 1) | ps | 212.4 / 249.2 | 309.5 / 449.3 | 331.7 / 390.5 | 338.4 / 383.0 |
 | enable -> Q fall (write 0) | ps | 147.6 / 196.9 | 168.9 / 324.2 | 217.3 / 318.5 | 228.7 / 318.4 |
-| setup, D rising | ps | 158.9 / 146.9 | 210.5 / 274.0 | 250.2 / 234.3 | 258.1 / 230.3 |
-| setup, D falling | ps | 135.0 / 39.71 | 174.7 / 63.54 | 222.4 / 87.37 | 234.3 / 87.37 |
-| hold, D rising | ps | -15.89 / -135.0 | -23.83 / -250.2 | -27.80 / -214.5 | -27.80 / -210.5 |
-| hold, D falling | ps | -19.86 / -31.77 | -23.83 / -47.66 | -27.80 / -63.54 | -27.80 / -67.51 |
-| min_pulse_width | ps | 164.8 / 121.1 | 220.4 / 230.3 | 260.1 / 204.5 | 268.1 / 200.6 |
+| setup, D rising | ps | 155.4 / 144.5 | 209.5 / 270.8 | 248.2 / 231.3 | 256.9 / 226.9 |
+| setup, D falling | ps | 134.3 / 38.72 | 174.5 / 61.80 | 219.4 / 85.14 | 230.6 / 87.37 |
+| hold, D rising | ps | -19.36 / -138.3 | -24.82 / -250.4 | -27.80 / -216.2 | -28.05 / -213.0 |
+| hold, D falling | ps | -21.35 / -31.77 | -27.55 / -48.65 | -31.03 / -65.03 | -31.52 / -68.75 |
+| min_pulse_width | ps | 163.7 / 121.1 | 218.8 / 230.1 | 258.5 / 204.4 | 266.6 / 200.4 |
 | leakage, mean over states | pW | 3.050 / 9.161 | 0.3952 / 1.831 | 15.32 / 8.655 | 75.76 / 29.19 |
 | energy of a write of 1 | fJ | 59.79 / 32.36 | 37.15 / 24.95 | 45.16 / 25.54 | 47.09 / 25.69 |
 | energy of a write of 0 | fJ | 58.88 / 17.56 | 36.44 / 13.03 | 44.44 / 13.64 | 46.34 / 13.74 |
@@ -46,10 +46,10 @@ so the slower edge of D -> Q takes 0.64-0.83x of dlxtp_1's time and of enable ->
 0.69-0.88x, where dlxtp_1 goes through four inverting stages. The price is the ratioed
 write: the pass nfet pulling a storage node down fights that node's pull-up, and both
 storage nodes swing with their loads, so a write costs 1.9-2.4x of dlxtp_1's energy; the
-enable pulse must last 0.96-1.4x of dlxtp_1's and setup is 0.77-1.1x of dlxtp_1's, but D
-must hold still around the enable's fall for 143-230 ps against dlxtp_1's 12-24 ps
-(setup plus hold, the worse edge), and the enable loads its driver with 1.9-2x of
-dlxtp_1's GATE (D with 0.45-0.54x). Leakage is 0.33x at tt_025C_1v80, 0.22x at
-ss_n40C_1v60, 1.8x at ss_100C_1v60, 2.6x at ss_125C_1v60 of dlxtp_1's. A configuration
-bit is written once, with D set up and held around the enable; in use it only holds and
-drives two gates, where what counts is the area and the leakage.
+enable pulse must last 0.95-1.4x of dlxtp_1's and setup is 0.77-1.1x of dlxtp_1's, but D
+must hold still around the enable's fall for 136-229 ps against dlxtp_1's 7-20 ps (setup
+plus hold, the worse edge), and the enable loads its driver with 1.9-2x of dlxtp_1's
+GATE (D with 0.45-0.54x). Leakage is 0.33x at tt_025C_1v80, 0.22x at ss_n40C_1v60, 1.8x
+at ss_100C_1v60, 2.6x at ss_125C_1v60 of dlxtp_1's. A configuration bit is written once,
+with D set up and held around the enable; in use it only holds and drives two gates,
+where what counts is the area and the leakage.

@@ -165,11 +165,12 @@ interpolation meets the 5 % / 2 ps rule at the centre of every grid cell at ever
 corner (the comment above the constants gives the coarser grids that miss it).
 
 **Setup and hold** (`setup_falling`, `hold_falling` on D against WE, with
-`violation_delay_degrade_pct : 10`). Index `vio_9_9_1`: WE's slew (related_pin_transition)
-x D's slew (constrained_pin_transition), `CONSTRAINT_SLEWS` (0.01, 0.02, 0.04, 0.075, 0.14,
-0.25, 0.45, 0.8, 1.5 ns; see *Interpolation* below); `rise_constraint` is D rising. Q and QB carry `CONSTRAINT_LOAD` (5 fF) each. WE falls with
-its 50 % crossing at t_WE; D (with DB) switches with its 50 % crossing at t_WE + x, Q holding
-D's old value:
+`violation_delay_degrade_pct : 10`). Index `vio_11_11_1`: WE's slew
+(related_pin_transition) x D's slew (constrained_pin_transition), `CONSTRAINT_SLEWS`
+(0.01, 0.02, 0.04, 0.07, 0.11, 0.17, 0.27, 0.42, 0.65, 1.0, 1.5 ns; see *Interpolation of
+the constraint tables* below); `rise_constraint` is D rising. Q and QB carry
+`CONSTRAINT_LOAD` (5 fF) each. WE falls with its 50 % crossing at t_WE; D (with DB)
+switches with its 50 % crossing at t_WE + x, Q holding D's old value:
 
 - setup passes at x when Q takes the new value, crossing 50 % no later than
   d0 + `DEGRADE` x |d0| after D's 50 % crossing, where d0 is D -> Q with ample setup
@@ -179,19 +180,20 @@ D's old value:
   `HOLD_GLITCH` (10 %) of VDD, from the start of the run to its end. Hold is x at the
   earliest passing x (negative: D may change before WE's 50 % fall).
 
-Both are bisections of exactly `BISECT_STEPS` (12) steps over x in [-B, B] with
+Both are bisections of exactly `BISECT_STEPS` (13) steps over x in [-B, B] with
 B = `BRACKET_MARGIN` (1 ns) + half of each ramp (0-100 %); both ends are simulated first
 and must pass setup (x = -B) and hold (x = B), else the run fails. Setup and hold share
 steps until one passes neither, which then lies between the two bounds. The written
-figure is the passing end of the final bracket (pessimistic); the bracket, 2B / 2^12
-(0.5 to 1.7 ps), is `latchchar.resolution`, and each corner's searches are recorded with
+figure is the passing end of the final bracket (pessimistic); the bracket, 2B / 2^13
+(0.25 to 0.85 ps), is `latchchar.resolution`, and each corner's searches are recorded with
 their widths in `latch.json` beside its deck. DB's groups are D's with rise and fall
 swapped (DB rising is D falling).
 
 **Minimum pulse width** (`min_pulse_width` on WE, `related_output_pin : "Q"`,
 `rise_constraint` over WE's slew, `MPW_SLEWS` (0.01, 0.05, 0.3, 1.5 ns) in
-`constraint_4_0_1`, `violation_delay_degrade_pct : 10` as the kit writes it): the narrowest high pulse of WE, 50 %-50 %, that writes the value
-Q does not hold by the kit's criterion, on the same terms as setup:
+`constraint_4_0_1`, `violation_delay_degrade_pct : 10` as the kit writes it): the narrowest
+high pulse of WE, 50 %-50 %, that writes the value Q does not hold by the kit's
+criterion, on the same terms as setup:
 
 - Q and QB each cross 50 % no later than dw + `DEGRADE` x |dw| after WE's 50 % rise,
   where dw is that output's delay from WE with an ample pulse (the bracket's upper end,
@@ -213,32 +215,38 @@ the latest crossing allowed, and Q and QB are judged one time step before: 1.07 
 1.37 ns after WE's 50 % fall at the 0.01 ns slew. That is late enough, since every
 passing write has both outputs on their new rails within 0.3 ns of WE's 50 % fall, and
 early enough, since nothing else happens in the run: judging 5 ns later instead gives
-the same verdict at both ends of every final bracket of every Liberty corner. A pulse
+the same pulse width at every Liberty corner (and moves no setup or hold by more than
+9.4 ps, 3.1 %). A pulse
 narrower than its ramp is a triangle with the same slopes, peaking below VDD, with its
 50 % rise where a full pulse has it. Bisection as above over [0, ramp + `BRACKET_MARGIN`].
 
 **Interpolation of the constraint tables.** The rule (`latchchar.constraint_within`): at
 the centre of every grid cell, the bilinear interpolation of setup, hold (each D edge)
-and the pulse width lies within `CONSTRAINT_REL` (7 %) of a search run at that centre
-with the same bench, or within that search's final bracket if it is wider. A search puts
-the boundary at most one bracket on the safe side, so a table that keeps the rule is
-within 10 % (at least 4 ps) of the true boundary at every centre, the tightest being a
-44 ps hold at tt_025C_1v80 (0.88 of that margin used): D moved 10 % inside the table's
-value passes the criterion, D moved 10 % outside fails it. Template names state their
-sizes, as the kit's do.
+and the pulse width lies within `CONSTRAINT_REL` (7 %) of a search run at that centre on
+the same bench, or within that search's final bracket if it is wider. A search puts the
+boundary at most one bracket on the safe side, so a table that keeps the rule is within
+10 % (at least 4 ps) of the true boundary at every centre: D moved 10 % inside the
+table's value passes the criterion, D moved 10 % outside it fails. The tightest centre,
+a 44 ps hold at ss_125C_1v60, leaves 0.12 of that 10 % after the rule and the bracket;
+with 12 steps the bracket would take it all, hence 13. The templates are named by their
+sizes, as the kit's are (`vio_3_3_1`).
 
 Hold sets the index. It follows D's slew up to a ridge where D's slew is about WE's
-(about half of it at ss_125C_1v60) and barely moves beyond it, so the ridge runs through
-the diagonal cells, where bilinear interpolation cuts across it; with a cell spanning
-1.9x it misses by 6.4 % at tt_025C_1v80. At ff_n40C_1v95 and ss_n40C_1v60 a slow D's hold
-also moves by a quarter between WE slews of 0.01 and 0.02 ns, hence the point at 0.02 ns.
-The kit's index (0.01, 0.5, 1.5 ns) misses the rule by KIT3x (hold at (0.255, 0.255) ns is
-27 % short of the boundary at tt_025C_1v80, on the unsafe-for-the-check, pessimistic
-side), 7 points by 1.5x and 8 by 1.3x; the 9 above keep every centre of every Liberty
-corner within WORST9 of the rule. The pulse width is smooth in WE's slew: its 4 points keep
-every centre within WORSTM. `tests/test_latch_liberty.py` searches every centre at
-ss_n40C_1v60 and checks the tables against the rule. The searches are most of a corner's
-session: COSTNOTE.
+(about 0.6 of it at tt_100C_1v80 and ss_125C_1v60) and barely moves beyond it; where the
+ridge runs along a cell's diagonal, bilinear interpolation cuts across it, pessimistic
+by about a quarter of the slope lost over the cell. At ff_n40C_1v95 a slow D's hold also
+moves by a quarter between WE slews of 0.01 and 0.02 ns, hence the point at 0.02 ns.
+Searched at every centre, the kit's index (0.01, 0.5, 1.5 ns) misses the rule by 3.9x
+(its hold at (0.255, 0.255) ns is 27 % short of the boundary at tt_025C_1v80, enough for
+D 10 % outside the table to pass), 9 points with steps of 1.8x to 1.9x past 0.04 ns by
+1.15x (ff_100C_1v95) and 10 points with steps of 1.6x to 1.8x by 1.13x (tt_100C_1v80,
+where the ridge crosses the centres below the diagonal). The 11 above, with steps of 1.5x
+to 1.6x past 0.07 ns, keep every centre of all seven corners within 0.91 of the rule
+(ff_n40C_1v95's first row); setup stays within 0.28 of it, the pulse width, smooth in
+WE's slew, within 0.53 with `MPW_SLEWS`' 4 points. `tests/test_latch_liberty.py` searches
+the diagonal's centres and two more at ss_n40C_1v60 and checks the tables against the
+rule. The searches cost: a corner's session takes 130 to 140 s, against 30 s with the
+kit's index.
 
 **Pin capacitance.** The charge definition above, with these states (`latchchar.cap_runs`):
 

@@ -24,7 +24,7 @@ Corners outside the Liberty set take the largest min_pulse_width of the set at t
 
 ## 2. Feedback pfet pq upsized: first W (um) where 0 no longer writes into Q
 
-Long pulse 3 ns (static ratio) and 328 ps (tt_025C_1v80 Liberty x 2); drawn W 1 um. Widths tried: schematic 1..5 step 0.25, 5.5..8 step 0.5; layout 1..8 step 0.5. '-': none failed; '(writes again: ...)': wider pfets that write once more.
+Long pulse 3 ns (static ratio) and 327 ps (tt_025C_1v80 Liberty x 2); drawn W 1 um. Widths tried: schematic 1..5 step 0.25, 5.5..8 step 0.5; layout 1..8 step 0.5. '-': none failed; '(writes again: ...)': wider pfets that write once more.
 
 | corner | schematic static | schematic pulse | layout static | layout pulse |
 |---|---|---|---|---|
