@@ -51,8 +51,8 @@ DRIVER = "sky130_fd_sc_hd__inv_1"      # the Liberty's data-input driver
 DRIVER_IN, DRIVER_OUT = "A", "Y"
 FEEDBACK_PFET = "pq"                   # the schematic's pfet from VPWR to Q: it fights Q -> 0
 
-# 20-80 % of WE's edges: the first index of the latch Liberty's constraint tables (the
-# kit's constraint_3_0_1), so its min_pulse_width is read at a table point, not
+# 20-80 % of WE's edges: the first index of the latch Liberty's pulse-width table
+# (latchchar.MPW_SLEWS), so its min_pulse_width is read at a table point, not
 # interpolated; and a full-swing pulse is no narrower than its ramp (17 ps), far below
 # the narrowest write of the fastest corner
 WE_SLEW_NS = 0.01
