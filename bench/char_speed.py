@@ -2,7 +2,7 @@
 loads a corner's models once and runs every vector in that one ngspice session, against
 the independent bench, which runs one ngspice process per point as CharLib and lctime
 do. Both are measured in this one run on this machine, one core each; the result is
-printed as a ratio against the goal of issue 5 (UNMET.md lists it while it is not met).
+printed as a ratio against its goal (UNMET.md lists it while it is not met).
 
 An arc-point is one (related pin, state, slew, load) transient: both output edges with
 their delays and transitions.
@@ -24,7 +24,7 @@ from independent import bench  # noqa: E402
 CELL = "tgmux2"
 CORNER = "tt_025C_1v80"
 POINTS = 12           # per-point decks of the independent bench
-GOAL = 5.0            # issue 5: ugfab char at least this many times faster per arc-point
+GOAL = 5.0            # ugfab char at least this many times faster per arc-point
 
 
 def main() -> int:

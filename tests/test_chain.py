@@ -1,4 +1,4 @@
-"""Issue 5, point 8: chain truth. The committed report views/tgmux2/tgmux2.chain.md (STA
+"""Chain truth. The committed report views/tgmux2/tgmux2.chain.md (STA
 against SPICE along k tgmux2 in series behind a kit inv_2) equals a fresh run; its rule
 ("buffer after k stages") is the largest k meeting the criterion; and the test block
 keeps to it."""

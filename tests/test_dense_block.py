@@ -1,4 +1,4 @@
-"""Issue 7: a dense eFPGA-like block (tests/cases/block/fabric.v: 40 tgmux2 hand-placed
+"""A dense eFPGA-like block (tests/cases/block/fabric.v: 40 tgmux2 hand-placed
 among synthesised kit flops, muxes and XORs) placed by ORFS at a fixed seed routes with no
 violation, passes Magic and KLayout DRC and LVS; the router's first pass over it is split
 into violations inside our cells and inside kit cells, and held to docs/dense-block.md.
@@ -19,7 +19,7 @@ from ugfab.kit import UgfabError
 CASES = Path(__file__).parent / "cases" / "block"
 TOP = "fabric"
 DOC = tech.ROOT / "docs" / "dense-block.md"
-# the flow's settings for the block; the issue's figures follow (a spec, held to the flow)
+# the flow's settings for the block; the dense block's figures follow (a spec, held to the flow)
 UTILIZATION = 0.60
 PLACE_DENSITY = 0.70
 MIN_UTILIZATION = 0.65
@@ -68,7 +68,7 @@ def route_violations(block) -> int:
 
 
 def too_sparse(tgmux2: int, util: float) -> list[str]:
-    """What keeps a routed block from being the dense block the issue asks for."""
+    """What keeps a routed block from being the dense block the specification asks for."""
     out = []
     if tgmux2 < MIN_TGMUX2:
         out.append(f"{tgmux2} tgmux2, fewer than {MIN_TGMUX2}")

@@ -1,4 +1,4 @@
-"""Issue 7, DRC gates: exactly at each kind of rule passes, one grid step past it fails.
+"""DRC gates: exactly at each kind of rule passes, one grid step past it fails.
 
 Copies of tap|tgmux2|tap as signoff.array_gds writes it, in each of which one shape of
 tgmux2 is edited (klayout.db) so that one rule is met exactly, or missed by one step of

@@ -1,4 +1,4 @@
-"""Issue 2, check 3: ngspice on the Magic extraction with parasitic C, at tt_025C_1v80,
+"""ngspice on the Magic extraction with parasitic C, at tt_025C_1v80,
 ss_n40C_1v60 and ss_100C_1v60, gives the Verilog model's value for every input
 combination and every single-input transition, within 10 % of the rails."""
 from __future__ import annotations

@@ -1,4 +1,4 @@
-"""Issue 6, point 2: `ugfab invert` says which temperature is slower per arc, edge and
+"""`ugfab invert` says which temperature is slower per arc, edge and
 supply, by measurement, on our cells and the kit's, and agrees with our Liberty."""
 from __future__ import annotations
 
@@ -132,7 +132,7 @@ def test_bad_requests_are_one_line_errors_and_write_nothing(kit, tmp_path, args,
     assert not out.exists()
 
 
-def test_cli_writes_the_issues_columns(kit, tmp_path):
+def test_cli_writes_the_records_columns(kit, tmp_path):
     out = tmp_path / "inv.csv"
     p = _cli("invert", KIT_INV, "--vdd", "1.40,1.80", "--temps", "-40,125", "--csv", str(out), cwd=tmp_path)
     assert p.returncode == 0, p.stderr

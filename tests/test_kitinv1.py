@@ -1,4 +1,4 @@
-"""Issue 6, point 3: the kit's inv_1 re-simulated beside the article's published table
+"""The kit's inv_1 re-simulated beside the article's published table
 (docs/kit-inv1.md), and the article's claim checked by measurement."""
 from __future__ import annotations
 
@@ -12,7 +12,7 @@ import pytest
 from ugfab import kitinv1, views
 from ugfab.kit import UgfabError
 
-FIXTURE = Path(__file__).parent / "fixtures" / "000_8ba5c964f78b9903.txt"
+FIXTURE = Path(__file__).parent / "fixtures" / "pvt-corners-signoff-sky130-article.ko.txt"
 
 
 @pytest.fixture(scope="module")

@@ -1,4 +1,4 @@
-"""Issue 5, point 1: every leakage figure is the power delivered by every source and does
+"""Every leakage figure is the power delivered by every source and does
 not depend on the simulator's gmin. Lowering gmin a thousandfold below char.LEAK_GMIN
 moves no state at any corner by more than 1 %; at ngspice's default gmin the same check
 fails, because there gmin across the reverse-biased junctions is most of the figure."""

@@ -1,4 +1,4 @@
-"""Issue 6, part 1: `ugfab probe`, its committed record views/probe.csv, the reference
+"""`ugfab probe`, its committed record views/probe.csv, the reference
 lab's corner table reproduced, and the corner where the pfet is strongest against the
 nfet chosen from the rows (never from the corner's name)."""
 from __future__ import annotations
@@ -15,12 +15,12 @@ from ugfab.kit import UgfabError
 
 ROOT = Path(__file__).resolve().parents[1]
 RECORD = ROOT / "views" / "probe.csv"
-LAB = Path(__file__).parent / "fixtures" / "001_dbeb02dacce89074.txt"   # cp'd from shared/references
+LAB = Path(__file__).parent / "fixtures" / "corners-and-temperature-lab.txt"   # cp'd from shared/references
 # the lab's device names, as its text defines them
 LAB_DEVICES = {"NMOS": "sky130_fd_pr__nfet_01v8", "PMOS": "sky130_fd_pr__pfet_01v8"}
 UNIT_UA = {"pA": 1e-6, "nA": 1e-3, "µA": 1.0, "mA": 1e3}
-# the issue's count: 5 devices x 2 sizes x 3 |VGS| x (5 corners + 2 more tt temperatures)
-ISSUE_ROWS = 210
+# the record's count: 5 devices x 2 sizes x 3 |VGS| x (5 corners + 2 more tt temperatures)
+RECORD_ROWS = 210
 
 
 @pytest.fixture(scope="session")
@@ -208,9 +208,9 @@ def test_choice_refuses_bad_devices(committed, p, n, msg):
 
 # ============================================================================ (4) coverage
 
-def test_record_covers_exactly_the_issue_points(committed):
+def test_record_covers_exactly_its_points(committed):
     keys = [r.key for r in committed]
-    assert len(keys) == len(set(keys)) == ISSUE_ROWS
+    assert len(keys) == len(set(keys)) == RECORD_ROWS
     want = set()
     for short, c in itertools.product(probing.DEVICES, probing.CORNERS):
         for (w, l), t, v in itertools.product(probing.sizes(short), probing.temps(c), probing.VGS):

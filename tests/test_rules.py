@@ -1,4 +1,4 @@
-"""The rule table (cells/rules.toml) against the kit's own decks (issue 2, "Template, rules")."""
+"""The rule table (cells/rules.toml) against the kit's own decks (README, "Where things are")."""
 from __future__ import annotations
 
 import ast

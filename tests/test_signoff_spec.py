@@ -1,4 +1,4 @@
-"""Issue 7, point 4: the sign-off table of docs/signoff.md against what OpenSTA loaded
+"""The sign-off table of docs/signoff.md against what OpenSTA loaded
 from the flow files (flow/block.sdc, flow/corners.toml): the clock, io delays, transition
 and load, derates, limits, and which Liberty and SPEF each corner read. The readback is
 OpenSTA at every corner on chain.v, each rule file's SPEF giving net m a capacitance of

@@ -1,4 +1,4 @@
-"""Issue 6 part 4: the slow (setup-critical) and the fast (hold-critical) corner of each
+"""The slow (setup-critical) and the fast (hold-critical) corner of each
 arc and edge of tgmux2, chosen from its Liberty views.
 
 (1) the committed views/tgmux2/tgmux2.corners.csv is the one written again from the

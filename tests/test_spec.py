@@ -13,7 +13,7 @@ from ugfab.kit import UgfabError
 
 ROOT = Path(__file__).resolve().parents[1]
 FIXTURES = Path(__file__).parent / "fixtures"
-ARTICLE = FIXTURES / "000_8ba5c964f78b9903.txt"     # copied from shared/references
+ARTICLE = FIXTURES / "pvt-corners-signoff-sky130-article.ko.txt"     # copied from shared/references
 CELL = "tgmux2"
 LIBS = {c: tech.liberty_path(CELL, c) for c in corners.LIBERTY_CORNERS}
 # the supplies whose temperature pairs we ship

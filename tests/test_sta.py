@@ -1,5 +1,5 @@
-"""Issue 2, check 6 (first half): OpenSTA reads each of our Liberty files and times a
-netlist of our cells with kit cells around them, with no unknown cell or pin; issue 7:
+"""OpenSTA reads each of our Liberty files and times a
+netlist of our cells with kit cells around them, with no unknown cell or pin;
 any Warning line fails a timing run."""
 from __future__ import annotations
 

@@ -1,4 +1,4 @@
-"""Chain truth (issue 5, point 8): how far OpenSTA can be trusted along a chain of
+"""Chain truth: how far OpenSTA can be trusted along a chain of
 tgmux2 stages with no buffer between them.
 
 tgmux2 is a transmission gate: it has no drive of its own, and its Liberty tables are

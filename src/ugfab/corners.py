@@ -10,7 +10,7 @@ from .kit import UgfabError
 PROCESSES = ("tt", "ff", "ss", "sf", "fs")
 TEMP_RANGE = (-40.0, 125.0)
 # supplies a corner may name: the kit's Liberty runs from 1.28 V (ss_n40C_1v28) to 1.95 V,
-# `ugfab invert` sweeps 1.2-2.0 V (issue 6)
+# `ugfab invert` sweeps 1.2-2.0 V
 VDD_RANGE = (1.20, 2.00)
 
 _NAME = re.compile(r"^(?P<p>[a-z]{2})_(?P<n>n?)(?P<t>\d{1,3})C_(?P<vi>\d)v(?P<vf>\d{2})$")
@@ -72,5 +72,5 @@ def parse_list(text: str) -> list[Corner]:
 # stops at 100 C); the first is the typical one the Verilog and datasheet quote
 LIBERTY_CORNERS = ("tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v60", "ss_n40C_1v60",
                    "ss_125C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
-# corners of the extracted functional simulation (issue 2, check 3)
+# corners of the extracted functional simulation
 FUNCTIONAL_CORNERS = ("tt_025C_1v80", "ss_n40C_1v60", "ss_100C_1v60")

@@ -190,7 +190,7 @@ def file_name(cell: str) -> str:
 
 
 def write_csv(rows: list[Row], path: Path) -> Path:
-    """The CSV of the issue's columns."""
+    """The CSV of the record's columns."""
     return tech.write_csv(path, COLUMNS, [
         [r.cell, r.arc, r.edge, r.process, f"{r.vdd:.2f}", f"{r.temp_cold:g}", f"{r.temp_hot:g}",
          f"{r.cold_ps:.3f}", f"{r.hot_ps:.3f}", r.slower] for r in rows])

@@ -1,7 +1,7 @@
 """docs/kit-inv1.md: the kit's inv_1 re-simulated on our bench beside the reference
 article's published table and beside the kit's own Liberty read at the same point.
 
-The article (tests/fixtures/000_8ba5c964f78b9903.txt, copied from shared/references)
+The article (tests/fixtures/pvt-corners-signoff-sky130-article.ko.txt, copied from shared/references)
 reads inv_1's rise and fall delay from the kit's Liberty at 0.1 ns input slew and 5 fF,
 at six corners and at five temperature pairs. We re-simulate the kit's netlist of inv_1
 (no parasitics: the kit ships none) with `ugfab invert`'s bench at the same points, one
@@ -28,7 +28,7 @@ from .tech import ROOT
 
 CELL = "sky130_fd_sc_hd__inv_1"
 PIN, OUT = "A", "Y"
-ARTICLE = ROOT / "tests" / "fixtures" / "000_8ba5c964f78b9903.txt"
+ARTICLE = ROOT / "tests" / "fixtures" / "pvt-corners-signoff-sky130-article.ko.txt"
 REPORT = ROOT / "docs" / "kit-inv1.md"
 SLEW_NS, LOAD_FF = 0.1, 5.0              # the article's point
 INV_DIGITS = (2, 3)                      # digits of an inverter delay in ps
@@ -165,7 +165,7 @@ def text(pub: Published, ours: dict, lib: dict) -> str:
     devices = [ln.strip() for ln in sub.splitlines() if ln.strip()[:1] in "Xx"]
     L = ["# The kit's inv_1 beside the published table", "",
          f"`{CELL}` at {SLEW_NS:g} ns input slew (20-80 %) and {LOAD_FF:g} fF, in ps. Three sources:", "",
-         "- **published**: the reference article's tables (`tests/fixtures/000_8ba5c964f78b9903.txt`, "
+         "- **published**: the reference article's tables (`tests/fixtures/pvt-corners-signoff-sky130-article.ko.txt`, "
          "parsed by `ugfab.kitinv1.published`), which it read from the kit's Liberty;",
          "- **kit lib**: the kit's Liberty (`libs.ref/sky130_fd_sc_hd/lib`) read by us at the same point, bilinear;",
          "- **ours**: the kit's SPICE netlist re-simulated on `ugfab invert`'s bench (ideal ramp, "

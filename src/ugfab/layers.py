@@ -25,5 +25,5 @@ PIN = {"li1": (67, 16), "met1": (68, 16), "nwell": (64, 16), "pwell": (122, 16)}
 LABEL = {"li1": (67, 5), "met1": (68, 5), "nwell": (64, 5), "pwell": (64, 59)}
 DRAWN = {"li1": LI1, "met1": MET1, "poly": POLY}
 
-# the layers a copy check compares (issue 2, check 5)
+# the layers a copy check compares
 XOR_LAYERS = {"diff": DIFF, "tap": TAP, "poly": POLY, "li1": LI1, "met1": MET1}

@@ -1,4 +1,4 @@
-"""Issue 6, part 1: the devices our cells use, simulated at every process corner.
+"""The devices our cells use, simulated at every process corner.
 
 `probe` runs one ngspice session per process corner (the kit's `.lib` section is read when
 the deck loads, so a corner cannot change inside a session). Each session holds every

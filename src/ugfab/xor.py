@@ -1,4 +1,4 @@
-"""Kit copy check (issue 2, check 5): is one of our cells a copy of a sky130_fd_sc_hd cell?
+"""Kit copy check: is one of our cells a copy of a sky130_fd_sc_hd cell?
 
 Each of our cells is XORed, layer by layer (layers.XOR_LAYERS), in all 8 orientations,
 against every cell of the kit's GDS. The two are aligned on the centre of the bounding box

@@ -1,4 +1,4 @@
-"""Independent bench for a cell's Liberty (issue 5, point 7).
+"""Independent bench for a cell's Liberty.
 
 Re-measures every entry type of views/<cell>/<cell>__<corner>.lib with its own ngspice
 decks and its own Liberty reader, as docs/liberty.md defines them. It shares no code with

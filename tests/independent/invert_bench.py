@@ -1,4 +1,4 @@
-"""Independent bench for the two temperature-inversion records (issue 6, part 2):
+"""Independent bench for the two temperature-inversion records:
 
 - views/tgmux2/tgmux2.invert.csv (`ugfab invert tgmux2`): per arc, output edge and
   supply, the cell's delay at the cold and at the hot end of the temperature range, and

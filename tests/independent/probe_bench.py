@@ -1,4 +1,4 @@
-"""Independent bench for views/probe.csv (issue 6, part 1).
+"""Independent bench for views/probe.csv.
 
 Re-measures every row of the probe record with decks of its own: one deck per (corner,
 temperature) the record holds, every device and size of it inside, a `.dc` sweep of ONE

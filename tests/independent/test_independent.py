@@ -1,4 +1,4 @@
-"""Issue 5, point 7: an independent bench for tgmux2's Liberty.
+"""An independent bench for tgmux2's Liberty.
 
 One session fixture runs every simulation once (every corner whose Liberty is committed,
 at most 2 ngspice processes at once); then
@@ -226,7 +226,7 @@ def d_power_sign(text):
         lambda c: c.kind == "internal_power" and c.related == rel and c.when == when and c.entry == "fall_power"
 
 
-# ---- beyond the list of issue 5: every other kind of check fails on its own damage too
+# ---- beyond the damaged copies above: every other kind of check fails on its own damage too
 
 def d_sdf_cond_swapped(text):
     gs = [g for g in L.parse(text).one("cell", CELL).one("pin", "Z").sub("timing")

@@ -1,4 +1,4 @@
-"""Issue 6, part 2: the two temperature-inversion records against an independent bench
+"""The two temperature-inversion records against an independent bench
 (invert_bench.py, on bench.py's deck code; nothing of the code that wrote them).
 
 1. views/tgmux2/tgmux2.invert.csv: every delay of every row re-measured at its corner
@@ -44,7 +44,7 @@ import pytest
 from . import bench as B
 from . import invert_bench as I
 
-# docs/kit-inv1.md's corners, as the issue lists them
+# docs/kit-inv1.md's corners, as the report lists them
 KIT_CORNERS = {"tt_025C_1v80", "ss_100C_1v60", "ss_n40C_1v60", "ff_n40C_1v95", "ff_100C_1v95",
                "ss_n40C_1v28", "ss_n40C_1v40", "ss_100C_1v40", "tt_100C_1v80", "ff_n40C_1v65",
                "ff_100C_1v65"}

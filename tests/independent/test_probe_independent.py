@@ -1,4 +1,4 @@
-"""Issue 6, part 1: every row of views/probe.csv re-measured by probe_bench.py, decks
+"""Every row of views/probe.csv re-measured by probe_bench.py, decks
 of its own (a .dc sweep and .meas per deck, one deck per corner and temperature), within
 probe_bench.REL; damaged copies of the record (a current doubled, sf and fs swapped)
 must fail; and the bench imports nothing of the probe."""

@@ -55,4 +55,4 @@ did not: in four sites D0 still crosses by met1 along n1 and up column 14, and m
 first-pass violations left in tgmux2 lie along that met1 or on track 1.19, where S, SB and
 Z all land. A five-site draft with D0 climbing in li1 beside its contact and one met1 bar
 on p1 brought tgmux2's share to 31-45 per placement, but 6.26 um² is over the 5.6 um² the
-cell is held to (issue 2).
+cell is held to (README, Cells).

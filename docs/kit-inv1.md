@@ -2,7 +2,7 @@
 
 `sky130_fd_sc_hd__inv_1` at 0.1 ns input slew (20-80 %) and 5 fF, in ps. Three sources:
 
-- **published**: the reference article's tables (`tests/fixtures/000_8ba5c964f78b9903.txt`, parsed by `ugfab.kitinv1.published`), which it read from the kit's Liberty;
+- **published**: the reference article's tables (`tests/fixtures/pvt-corners-signoff-sky130-article.ko.txt`, parsed by `ugfab.kitinv1.published`), which it read from the kit's Liberty;
 - **kit lib**: the kit's Liberty (`libs.ref/sky130_fd_sc_hd/lib`) read by us at the same point, bilinear;
 - **ours**: the kit's SPICE netlist re-simulated on `ugfab invert`'s bench (ideal ramp, 50 % to 50 %, the kit's combined models, one ngspice session per corner):
 
