@@ -292,6 +292,14 @@ def _meas_trans(name, z, edge, n, lo, hi) -> str:
     return f"meas tran {name} trig v({z}) val={a:g} {edge}={n} targ v({z}) val={b:g} {edge}={n}"
 
 
+def _out_meas(tag: str, trig: str, for_rise: tuple, for_fall: tuple, out: str, mid, lo, hi) -> list[str]:
+    """Delays dr/df (+tag) from trig's (edge, crossing) to out's first rise and fall, and
+    out's rise and fall transitions tr/tf (+tag)."""
+    return [_meas_delay(f"dr{tag}", trig, *for_rise, out, "rise", 1, mid),
+            _meas_delay(f"df{tag}", trig, *for_fall, out, "fall", 1, mid),
+            _meas_trans(f"tr{tag}", out, "rise", 1, lo, hi), _meas_trans(f"tf{tag}", out, "fall", 1, lo, hi)]
+
+
 def _charges(srcs, windows: list[tuple[str, str]]) -> tuple[list[str], list[str]]:
     """meas lines integrating each source's current over each window (control
     expressions), and the echo fields that print them."""
@@ -337,14 +345,9 @@ def _arc_shots(d: Dut, vdd: float, driven, slews, loads, srcs) -> list[str]:
             L += _waves_lines(d, vdd, {la.enable: _Wave(vdd),
                                        la.data: _Wave(0).edge(T_START, R, vdd).edge(t1, R, 0)}, "a")
             L += _tran((t1 + R + pw).expr())
-            L += [f"let t1 = {t1.expr()}",
-                  _meas_delay("dr", p, "rise", 1, q, "rise", 1, mid),
-                  _meas_delay("df", p, "fall", 1, q, "fall", 1, mid),
-                  _meas_trans("tr", q, "rise", 1, lo, hi), _meas_trans("tf", q, "fall", 1, lo, hi)]
+            L += [f"let t1 = {t1.expr()}"] + _out_meas("", p, ("rise", 1), ("fall", 1), q, mid, lo, hi)
             if qb:
-                L += [_meas_delay("drb", p, "fall", 1, qb, "rise", 1, mid),
-                      _meas_delay("dfb", p, "rise", 1, qb, "fall", 1, mid),
-                      _meas_trans("trb", qb, "rise", 1, lo, hi), _meas_trans("tfb", qb, "fall", 1, lo, hi)]
+                L += _out_meas("b", p, ("fall", 1), ("rise", 1), qb, mid, lo, hi)
             L += [f"meas tran va find v({q}) at=$&t1", f"meas tran vb find v({q}) at=$&tsb"]
             mq, fq = _charges(srcs, [(f"{T_START:g}", "$&t1"), ("$&t1", "$&tstop")])
             L += mq
@@ -360,14 +363,10 @@ def _arc_shots(d: Dut, vdd: float, driven, slews, loads, srcs) -> list[str]:
             dw = _Wave(0).edge(T_START + Rp + gap, Rp, vdd).edge(tB + (Rp + gap), Rp, 0)
             L += _waves_lines(d, vdd, {la.enable: wew, la.data: dw}, "w")
             L += _tran((tC + R + pw).expr())
-            L += [f"let tb = {tB.expr()}", f"let tc = {tC.expr()}",
-                  _meas_delay("dr", we, "rise", 1, q, "rise", 1, mid),
-                  _meas_delay("df", we, "rise", 2, q, "fall", 1, mid),
-                  _meas_trans("tr", q, "rise", 1, lo, hi), _meas_trans("tf", q, "fall", 1, lo, hi)]
+            L += [f"let tb = {tB.expr()}", f"let tc = {tC.expr()}"]
+            L += _out_meas("", we, ("rise", 1), ("rise", 2), q, mid, lo, hi)
             if qb:
-                L += [_meas_delay("drb", we, "rise", 2, qb, "rise", 1, mid),
-                      _meas_delay("dfb", we, "rise", 1, qb, "fall", 1, mid),
-                      _meas_trans("trb", qb, "rise", 1, lo, hi), _meas_trans("tfb", qb, "fall", 1, lo, hi)]
+                L += _out_meas("b", we, ("rise", 2), ("rise", 1), qb, mid, lo, hi)
             L += [f"meas tran va find v({q}) at=$&tb", f"meas tran vb find v({q}) at=$&tsb"]
             mq, fq = _charges(srcs, [(f"{tA:.6e}", "$&tb"), ("$&tc", "$&tstop")])
             L += mq
